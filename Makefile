@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= build/venv/bin/python
+VENV := build/venv/.installed
 CONFIG := signoff/girtrim.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -10,7 +11,13 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists test signoff typical sim check clean replica-char ring-time
 
-all: netlists
+all: netlists $(VENV)
+
+# Python environment for the trim procedure, the measurements and the command benches
+$(VENV): requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -22,10 +29,10 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-test: netlists
+test: netlists $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(VENV)
 	signoff run $(CONFIG)
 
 # what CI runs: unit tests, then the whole sign-off; open items are printed
@@ -35,13 +42,13 @@ check: test
 	signoff run $(CONFIG)
 
 # whole chip at the typical corner
-typical: netlists
+typical: netlists $(VENV)
 	signoff sim $(CONFIG) system --corner tt
 
 # one bench at one corner: make sim BENCH=loop CORNER=tt
 BENCH ?= system
 CORNER ?= tt
-sim: netlists
+sim: netlists $(VENV)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # replica frequency on the whole chip, then ALPHA and CURVATURE from the rows of all three corners. A corner takes about an hour of CPU,
@@ -50,18 +57,18 @@ REPLICA_CORNERS := tt ss_cold ff_hot
 REPLICA_TABLES := $(patsubst %,build/characterise/%.csv,$(REPLICA_CORNERS))
 
 # each corner keeps two ngspice processes busy, so make -j3 replica-char fills six cores
-replica-char: $(REPLICA_TABLES)
+replica-char: $(REPLICA_TABLES) $(VENV)
 	awk 'FNR > 1 || NR == 1' $(REPLICA_TABLES) > doc/replica_characterisation.csv
 	$(PYTHON) tools/replica_constants.py doc/replica_characterisation.csv \
 	  --run "make replica-char on $$(date -u +%Y-%m-%d)"
 
-build/characterise/%.csv: $(NETLISTS) characterise/replica.toml benches/replica_char.py \
+build/characterise/%.csv: $(NETLISTS) $(VENV) characterise/replica.toml benches/replica_char.py \
   benches/fixture.spice benches/drive.spice $(wildcard spice/*.spice)
 	signoff sim characterise/replica.toml replica_char --corner $* --out build/characterise/$*
 	cp build/characterise/$*/spec/replica_char/$*/replica_$*.csv $@
 
 # 1 us of running ring on the whole chip at tt, timed
-ring-time: netlists
+ring-time: netlists $(VENV)
 	signoff sim characterise/replica.toml ring_time --corner tt --out build/characterise/ring_time
 
 clean:
