@@ -154,6 +154,22 @@ Load mirror short of headroom at light load
    of 0.17 V, and its output conductance made most of the systematic offset.
    At L 4 it keeps 0.3 to 0.45 V.
 
+Continuous boost in place of the gears cut the margin to 21 degrees (open)
+   A first return to a continuous boost (24 copies of the sense diode
+   against one IBP unit as the threshold, the excess drawn from a boost
+   diode that runs 8 tail and 2 sink-reference units, limited by 6 IBN
+   units) kept the iq row (113.4 uA at tt) and moved VOUT by at most
+   0.37 mV over any 10 uA of a slow 0 to 3 mA ramp. Its phase margin,
+   read with the boost path held for the main loop's sweeps, fell to 20.6
+   degrees at ss_cold and 3 mA, 24.0 at tt and 27.0 at ff_hot. Its own loop
+   gain read 0.40 to 0.45 at no load, because the sense copy runs at about
+   1:320 there and 24 copies already pass the threshold. At tt and no load
+   a second operating point about 1.3 V lower in VOUT was found. The cause
+   of the lost margin was not found, so the gears stay in the design for
+   now. Schematic, loop bench at the three corners, on a branch that was
+   not taken. The next attempt sets the threshold above the no-load sense
+   current at every corner and looks at the boost path's own poles.
+
 Replica ring and ladder
 -----------------------
 
@@ -185,6 +201,33 @@ Whole chip with a running ring is slow
 Slope DAC and converters
 ------------------------
 
+Drain amplifier with 39 degrees at ff_hot
+   Probed in its own loop, the DAC's drain amplifier had 47.9 degrees at tt,
+   52.7 at ss_cold and 39.1 at ff_hot with a 30 by 30 um Miller MIM. At 45 by
+   45 um it read 61.9, 65.7 and 55.1 degrees (schematic, stability bench at
+   each corner, on the branch described under the converters below).
+
+Steered units on filtered lines met the noise row but lost the output-range walk (open)
+   The second noise attempt filtered the sinks' gate line after the DAC's
+   reference and drain amplifier, and the sources' line, each through a pfet
+   resistor of 10 to 30 Gohm and 100 or 50 pF of MIM bypassed at start-up,
+   and steered every unit's drain between FB and a follower copy of VSET so
+   that no gate ever switches. The noise bench read 69.9 uVrms at tt, 70.8 at
+   ss_cold and 68.5 at ff_hot (slope 15, both polarities, against 80). A copy
+   of the tt deck with per-device contributions gave 63.2 uVrms in the
+   positive mode, with the 15 sink units' own noise at 51.8 (they run near
+   moderate inversion, above the 36 uVrms shot-noise estimate), the error
+   amplifier 25.2, the divider 17.2 and the ladder 17.0. The output-range
+   walk, which starts from a DC operating point, then read the PTAT filter's
+   bypass signal falling to 0 V 51 us into the walk at tt, so the line
+   filters were shorted for part of it and the walk gave no figure. The DAC
+   drew about 22 uA in both polarities (iq 99.8 uA at tt). The cause of the
+   falling bypass signal was not found, and whether the present walk runs
+   with its bypass closed was never checked, so the change was not taken.
+   Schematic, noise, iq and vspan benches, on a branch. The next attempt
+   starts the walk from a power-up transient that has opened the bypass,
+   checks the bypass signal in every walk, and then takes the same DAC.
+
 Sinks 1 to 4% short of their reference
    The nfet sinks sit at FB (0.17 to 0.47 V) while their diode reference sat
    at 0.6 V. Even in weak inversion and at L 14 the output conductance left the
@@ -208,6 +251,35 @@ Long pfet_01v8 needs 1.4 V of Vsg
 Lift 1.2% high
    The kit's pnp gives a delta VBE 1.2% above V_T ln 8, so R_V is 89 units
    instead of 88.
+
+Converter OTAs with 34 to 50 degrees of phase margin
+   The stability bench opens each converter at the input gate on R_V or R_F
+   and found 36.5, 34.5 and 35.9 degrees for v2i and 46.1, 42.8 and 49.8 for
+   v2i_flat at tt, ss_cold and ff_hot (schematic, ``signoff sim
+   signoff/girtrim.toml stability --corner CORNER``, worst of both slope
+   polarities). The loops cross near 0.5 MHz, where the poles at the mirror
+   and at X already cost most of the phase. Doubling the MOS capacitance on
+   PGV and PGF to 12 units halves the crossing and gives 56.4, 54.4 and 55.2
+   degrees for v2i and 64.0, 61.1 and 66.8 for v2i_flat in the same runs.
+   PGV and PGF then slew about twice as long at power-up (1 uA into about
+   50 pF).
+
+Branch with the stability bench, drift rule and placed trim levels not taken (open)
+   The larger converter capacitors and the DAC drain amplifier's Miller MIM
+   above were built together with a stability bench, a CI row for the
+   filter corner, a planted fault that feeds the start-up injectors from
+   VSS, the ring drift rule (a 0.3 us settle, then 10 periods counted only
+   if VOUT moves by less than 0.3 mV across them) and trim levels placed by
+   a first reading at 27 C. A clean-clone CI run of that branch missed two
+   rows that are met here. The trim at ff_hot measured at levels 44 and 55
+   (1.14 and 1.30 V), chose slope 6 where 7 was needed and read 3.14%
+   against 2.5, because the stored constants are fitted only from 1.25 V
+   up. The step bench at ff_hot found the core at 0.007 uA in its
+   negative-polarity, top-of-band case, and the cause was not isolated
+   among the changes. The planted fault made the iq bench refuse its figure,
+   which signoff counts as an error and not as a caught fault. None of it
+   was taken. Its figures otherwise: stability 54.4 degrees at worst, filter
+   corner 0.83 to 1.50 Hz, trim drifts under 0.21 mV at tt and ff_hot.
 
 Benches and tools
 -----------------
