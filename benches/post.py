@@ -82,14 +82,18 @@ def loop(folder, temp_c):
 
 
 def startup(folder, temp_c):
+    # The core's own figure stands even when the state is wrong, so that a core
+    # that never starts fails its row; the settling time is then refused.
+    result = {"core_ratio": figures.mirrored_core_ratio(values(folder / "state_end.txt"), temp_c)}
     if not state_ok(folder, "end", temp_c):
-        return None
+        return result
     time, (vin, core_volts, _) = read_columns(folder / "startup.txt", 3)
     final_vin = vin[-1]
     reached = time[vin >= 0.9 * final_vin]
     if reached.size == 0:
         raise MeasurementError("VIN never reaches 90%")
-    return {"settle_us": figures.settle_time(time, core_volts, reached[0]) * 1e6}
+    result["settle_us"] = figures.settle_time(time, core_volts, reached[0]) * 1e6
+    return result
 
 
 def vspan(folder, temp_c):

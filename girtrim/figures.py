@@ -21,12 +21,24 @@ def core_current_expected(temp_c, unit_ohm):
     return thermal * np.log(8) / (design.R_P_UNITS * unit_ohm)
 
 
+def mirrored_core_ratio(state, temp_c):
+    """Core current mirrored into VPTAT, over V_T ln 8 / R_P."""
+    try:
+        copy_volts, unit_ohm = state["vpt"], state["ru"]
+    except KeyError as missing:
+        raise MeasurementError(f"state record lacks {missing}") from None
+    if not unit_ohm > 0:
+        raise MeasurementError(f"unit resistance {unit_ohm} ohm")
+    copy = copy_volts / (design.R_PT_UNITS * unit_ohm)
+    return float(copy / core_current_expected(temp_c, unit_ohm))
+
+
 def check_state(state, temp_c):
     """Problems with the operating state, empty when VOUT and the core are right."""
     try:
         level, slope, negative = int(state["lev"]), int(state["slp"]), bool(state["neg"])
         vout, core_volts, unit_ohm = state["vout"], state["vrp"], state["ru"]
-        copy_volts = state["vpt"]
+        state["vpt"]
     except KeyError as missing:
         return [f"state record lacks {missing}"]
     problems = []
@@ -39,9 +51,9 @@ def check_state(state, temp_c):
         problems.append(f"core current {current * 1e6:.3f} uA, V_T ln 8 / R_P {ideal * 1e6:.3f} uA")
     # The start-up injectors also feed R_P, so a core that never released them
     # shows the right drop on R_P; the mirrored copy in VPTAT shows the fault.
-    copy = copy_volts / (design.R_PT_UNITS * unit_ohm)
-    if abs(copy / ideal - 1) > CORE_TOLERANCE:
-        problems.append(f"mirrored core current {copy * 1e6:.3f} uA, V_T ln 8 / R_P {ideal * 1e6:.3f} uA")
+    ratio = mirrored_core_ratio(state, temp_c)
+    if abs(ratio - 1) > CORE_TOLERANCE:
+        problems.append(f"mirrored core current {ratio * ideal * 1e6:.3f} uA, V_T ln 8 / R_P {ideal * 1e6:.3f} uA")
     return problems
 
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from girtrim import design
-from girtrim.figures import (check_state, core_current_expected, psrr_db, settle_time, undershoot,
-                             vspan)
+from girtrim.figures import (check_state, core_current_expected, mirrored_core_ratio, psrr_db,
+                             settle_time, undershoot, vspan)
 from girtrim.measure import MeasurementError
 
 
@@ -45,6 +45,27 @@ def test_state_catches_each_fault_alone():
     no_copy = good_state()
     del no_copy["vpt"]
     assert check_state(no_copy, 27.0) != []
+
+
+def test_mirrored_core_ratio():
+    assert mirrored_core_ratio(good_state(), 27.0) == pytest.approx(1.0, rel=1e-9)
+    half = good_state()
+    half["vpt"] *= 0.5
+    assert mirrored_core_ratio(half, 27.0) == pytest.approx(0.5, rel=1e-9)
+    # read at the wrong temperature, the ideal current moves with kelvin
+    assert mirrored_core_ratio(good_state(85.0), 27.0) == pytest.approx(358.15 / 300.15, rel=1e-6)
+    dead = good_state()
+    dead["vpt"] = 0.0
+    assert mirrored_core_ratio(dead, 27.0) == 0.0
+    for key in ("vpt", "ru"):
+        broken = good_state()
+        del broken[key]
+        with pytest.raises(MeasurementError):
+            mirrored_core_ratio(broken, 27.0)
+    garbled = good_state()
+    garbled["ru"] = float("nan")
+    with pytest.raises(MeasurementError):
+        mirrored_core_ratio(garbled, 27.0)
 
 
 def test_undershoot_of_a_dip():
