@@ -9,7 +9,7 @@ CONFIG := signoff/girtrim.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test signoff typical sim check clean replica-char ring-time
+.PHONY: all netlists test signoff typical sim check clean replica-char ring-time crossings
 
 all: netlists $(VENV)
 
@@ -19,7 +19,10 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bench/vspan_codes.spice
+
+build/bench/vspan_codes.spice: tools/vspan_codes.py girtrim/figures.py $(VENV)
+	$(PYTHON) tools/vspan_codes.py $@
 
 # xschem needs its user folder, and parallel runs must not share an undo file
 build/netlist/%.spice: xschem/%.sch
@@ -70,6 +73,22 @@ build/characterise/%.csv: $(NETLISTS) $(VENV) characterise/replica.toml benches/
 # 1 us of running ring on the whole chip at tt, timed
 ring-time: netlists $(VENV)
 	signoff sim characterise/replica.toml ring_time --corner tt --out build/characterise/ring_time
+
+# the short benches once at each crossing of the specification's ranges, out of CI;
+# make -j4 crossings runs four at a time, and each log ends with its rows
+CROSSING_CONFIG := signoff/crossings.toml
+CROSSING_CORNERS := ss_cold_typrc ff_hot_low ss_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES := startup iq loop psrr step
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b).$(c).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h '^row ' $(CROSSING_LOGS)
+
+build/crossings/%.log: $(NETLISTS) $(VENV) $(CROSSING_CONFIG) $(CONFIG)
+	@mkdir -p $(dir $@)
+	signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1 || { tail -n 20 $@.part; exit 1; }
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -107,7 +107,7 @@ def vspan(folder, temp_c):
     return figures.vspan(records)
 
 
-HOLD = 8e-6
+HOLD = figures.SPAN_HOLD
 # 16 slope codes in two polarities, each with its settling, band, load and level-0 holds
 HOLDS = 32 * figures.SETTING_HOLDS
 

@@ -11,6 +11,7 @@ CORE_TOLERANCE = 0.20
 REGULATED = 0.025
 
 # vspan holds within one setting of slope and polarity
+SPAN_HOLD = 8e-6
 SETTING_HOLDS = 19
 SETTLE_HOLD = 0
 LOAD_HOLD = 17
