@@ -99,8 +99,9 @@ def startup(folder, temp_c):
 def vspan(folder, temp_c):
     if not state_ok(folder, "span", temp_c):
         return None
-    time, columns = read_columns(folder / "span.txt", 13)
-    vout, bits, hold_index = columns[0], columns[1:12], columns[12]
+    time, columns = read_columns(folder / "span.txt", 14)
+    vout, bits, hold_index, bypass = columns[0], columns[1:12], columns[12], columns[13]
+    figures.check_filter_running(time, bypass, float(os.environ["SIGNOFF_VDD"]))
     records = figures.span_records(time, vout, bits, hold_index, HOLD, HOLDS, float(os.environ["SIGNOFF_VDD"]))
     records = [(neg, slope, level, load, value, design.vout(level, slope, bool(neg), temp_c))
                for neg, slope, level, load, value in records]

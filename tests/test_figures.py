@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from girtrim import design
-from girtrim.figures import (check_state, core_current_expected, mirrored_core_ratio, psrr_db,
+from girtrim.figures import (check_filter_running, check_state, core_current_expected, mirrored_core_ratio, psrr_db,
                              settle_time, undershoot, vspan)
 from girtrim.measure import MeasurementError
 
@@ -194,3 +194,16 @@ def test_span_records_fail_on_a_short_or_shifted_record():
         span_records(time, vout, bits, (index + 1) % 19, 8e-6, 19, 1.8)
     with pytest.raises(MeasurementError):
         span_records(time, vout, bits[:10], index, 8e-6, 19, 1.8)
+
+
+def test_filter_running_through_the_walk():
+    time = np.linspace(0, 100e-6, 101)
+    check_filter_running(time, np.full(time.size, 1.8), 1.8)
+    dip = np.full(time.size, 1.8)
+    dip[51:] = 0.0
+    with pytest.raises(MeasurementError, match="51.0 us"):
+        check_filter_running(time, dip, 1.8)
+    with pytest.raises(MeasurementError):
+        check_filter_running(time, np.full(time.size, 1.5), 1.8)
+    with pytest.raises(MeasurementError):
+        check_filter_running(time[:0], dip[:0], 1.8)
