@@ -9,7 +9,7 @@ CONFIG := signoff/girtrim.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test signoff typical sim check clean replica-char ring-time
+.PHONY: all netlists layout layout-picture test signoff typical sim check clean replica-char ring-time
 
 all: netlists $(VENV)
 
@@ -29,16 +29,37 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
+# drawn blocks, one Magic script each, which writes nothing when its own wiring clashes
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ptat_core
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$< wrote no layout; see build/layout/$*.log"; exit 1; }
+
+# picture of each drawn block for the documents
+layout-picture: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
+
 test: netlists $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(VENV)
+signoff: netlists $(VENV) layout
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
 
-# what CI runs: unit tests, then the whole sign-off; open items are printed
-check: test
+# what CI runs: unit tests, then every configuration (the short drawn core first), with the open items printed
+check: test layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG)
 
 # whole chip at the typical corner

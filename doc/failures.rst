@@ -281,6 +281,22 @@ Branch with the stability bench, drift rule and placed trim levels not taken (op
    was taken. Its figures otherwise: stability 54.4 degrees at worst, filter
    corner 0.83 to 1.50 Hz, trim drifts under 0.21 mV at tt and ff_hot.
 
+Drawn PTAT core
+---------------
+
+Gate contacts over the whole finger of the lvt pair
+   The pair's two rows share a tail stripe, which runs in first metal past
+   the upper row's gate contacts. With polycov 50 alone the kit generator
+   still drew the contact's first metal over the whole 20 um finger, and
+   Magic's DRC found 18 met1.2 errors where the stripe passed. The rows now
+   set viagate 50 as well, which halves the metal with the contact.
+
+Third metal joined to a MIM bottom plate
+   PG was first taken off the compensation capacitors' bottom plates in third
+   metal. signoff's Magic deck found 5 capm.11 errors (MIM to unrelated third
+   metal under 1.34 um) at the joints. PG now leaves through the
+   fourth-metal strip that the generator draws on each plate's right side.
+
 Benches and tools
 -----------------
 

@@ -1,0 +1,92 @@
+Drawn PTAT core
+===============
+
+The PTAT core is the first block of girtrim to be drawn. ``layout/ptat_core.tcl``
+builds it in one batch Magic session from the kit's own device generators,
+places and wires every device, and writes ``build/layout/ptat_core.gds``
+(``make layout``). Nothing is routed automatically. The script keeps a list of
+the wires it draws, with their nets, and writes nothing if two nets come
+closer than the metal spacing.
+
+.. image:: ptat_core.png
+
+Floorplan
+---------
+
+The cell is 207.4 by 105.2 um (21,825 um2). A channel of second-metal tracks
+runs across the middle, one track a net in each half. Devices above the
+channel drop their stripes down to the upper tracks in first metal, devices
+below it rise to the lower tracks, and gate contacts reach their tracks in
+third metal. A net used in both halves crosses between its two tracks on a
+third-metal jumper at the left end, where the ports are labelled on their
+tracks in the schematic's order (VIN, VSS, EN, PG, PC).
+
+Below the channel, from the left, sit the start-up latch's MIM capacitor, the
+pnp array, R_P, the forcing amplifier's lvt pair, the core nfets and the
+start-up injectors, with the two 50 um compensation capacitors under the last
+two. All pfets of the mirror, cascode, amplifier load and start-up sit above
+the channel in one n-well. Each group has its own tap ring, and a VSS rail in
+first metal runs under the lower half.
+
+Matching
+--------
+
+==========================  =====================================================
+Devices                     Arrangement
+==========================  =====================================================
+Q1, Q2 (pnp, 1 and 8)       3x3 array at the kit's 6.44 um pitch, Q1 in the
+                            centre, Q2's emitters joined on a ring in second metal
+MN1, MN2 (lvt, W 50 L 20)   two rows of two 25 um halves on a shared tail, crossed
+                            (MN1 top left and bottom right), a shorted dummy at
+                            each row end, a tap strip between the rows
+MP1, MP2 (W 40 L 5)         one row of ten 10 um fingers, AABBBBAA between two
+                            dummy fingers on VIN
+MC1, MC2 (W 20 L 2)         three pieces in a row, AA BBBB AA, on one gate bar
+ML1, ML2 (W 20 L 5)         one row, ABBA, drains at the ends
+R_P (5 x W 1 L 14)          one row of seven units, a dummy on VSS at each end
+==========================  =====================================================
+
+Every copy of the core current (MSC, MPN) uses the same 10 um by 5 um finger.
+The pnp is the kit's fixed cell: Magic's generator for
+``sky130_fd_pr__pnp_05v5_W3p40L3p40`` places the cell
+``sky130_fd_pr__rf_pnp_05v5_W3p40L3p40``, and the script ties each unit's
+base ring to its collector ring in li. R_P's units use the 0.69 um generator
+with its width raised to the schematic's 1 um, and the compensation
+capacitors use the MIM generator with its 30 um limit raised to 50 um.
+R_P is not interleaved with R_PT, because R_PT lives in the vptat cell,
+which is not drawn yet.
+
+Sign-off
+--------
+
+``signoff/ptat_core.toml`` holds the three locked corners and one row on the
+block alone. ``benches/core.sp`` ramps VIN in 1 us through 10 ohm, loads PG
+and PC with a copy of the core current into 1 V and the gates of the other
+copies, and reads the drop on R_P against V_T ln 8 between 130 and 150 us,
+which is the core current against V_T ln 8 / R_P.
+
+The figures below are from ``signoff run signoff/ptat_core.toml`` at commit
+COMMIT, on the extracted layout (capacitance only) where a row is concerned.
+
+======================  ===========================  ==========================
+Check                   Result                       Limit
+======================  ===========================  ==========================
+DRC (KLayout and Magic) no violation                 none
+LVS                     45 devices and 5 ports match
+Extraction              1,474 fF of wiring
+Core current, tt        1.0122                       0.97 to 1.03
+Core current, ss_cold   1.0116                       0.97 to 1.03
+Core current, ff_hot    1.0138                       0.97 to 1.03
+======================  ===========================  ==========================
+
+The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one
+Q2 unit left out of the schematic (1:7) the row reads 0.947 at tt, so it
+catches a broken array. The whole run took about 17 s of CPU and 11 s of wall
+time. Most of the wiring capacitance lies between the supplies and the
+compensation capacitors' plates: 468 fF from PG to VIN and 417 fF from VIN
+and PG to VSS.
+
+The whole-chip configuration does not use the drawn core yet. That takes the
+``layout`` key for ptat_core in ``signoff/girtrim.toml``, after which every
+row of the chip runs on the extracted core, and the wire estimates on PG and PC
+(30 fF each) leave ``spice/ldo.spice``. It stands in ``signoff/pending`` until then.
