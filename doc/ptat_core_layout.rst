@@ -66,7 +66,7 @@ copies, and reads the drop on R_P against V_T ln 8 between 130 and 150 us,
 which is the core current against V_T ln 8 / R_P.
 
 The figures below are from ``signoff run signoff/ptat_core.toml`` at commit
-COMMIT, on the extracted layout (capacitance only) where a row is concerned.
+5423aa8, on the extracted layout (capacitance only) where a row is concerned.
 
 ======================  ===========================  ==========================
 Check                   Result                       Limit
@@ -81,8 +81,7 @@ Core current, ff_hot    1.0138                       0.97 to 1.03
 
 The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one
 Q2 unit left out of the schematic (1:7) the row reads 0.947 at tt, so it
-catches a broken array. The whole run took about 17 s of CPU and 11 s of wall
-time. Most of the wiring capacitance lies between the supplies and the
+catches a broken array. The whole run took 22 s of CPU and 10 s of wall time. Most of the wiring capacitance lies between the supplies and the
 compensation capacitors' plates: 468 fF from PG to VIN and 417 fF from VIN
 and PG to VSS.
 
