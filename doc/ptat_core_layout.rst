@@ -79,11 +79,11 @@ Core current, ss_cold   1.0116                       0.97 to 1.03
 Core current, ff_hot    1.0138                       0.97 to 1.03
 ======================  ===========================  ==========================
 
-The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one
-Q2 unit left out of the schematic (1:7) the row reads 0.947 at tt, so it
-catches a broken array. The whole run took 22 s of CPU and 10 s of wall time. Most of the wiring capacitance lies between the supplies and the
-compensation capacitors' plates: 468 fF from PG to VIN and 417 fF from VIN
-and PG to VSS.
+The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one Q2
+unit left out of the schematic (1:7) the row reads 0.947 at tt, so it catches
+a broken array. The whole run took 22 s of CPU and 10 s of wall time. Most of
+the wiring capacitance lies between the supplies and the compensation
+capacitors' plates: 468 fF from PG to VIN and 417 fF from VIN and PG to VSS.
 
 The whole-chip configuration does not use the drawn core yet. That takes the
 ``layout`` key for ptat_core in ``signoff/girtrim.toml``, after which every
