@@ -297,6 +297,18 @@ Third metal joined to a MIM bottom plate
    metal under 1.34 um) at the joints. PG now leaves through the
    fourth-metal strip that the generator draws on each plate's right side.
 
+Extracted core starts late in the whole chip (open)
+   With the drawn core's extracted netlist in the whole chip (a layout key
+   for ptat_core and the 30 fF estimates on PG and PC taken out), the start-up
+   bench at ss_cold took 73.8 us after a 1 us VIN ramp against 45.5 us on the
+   schematic, and on the 1 ms ramp the core only started as VIN reached
+   1.70 V, so the settling time could not be read. The core current, once
+   running, read 0.995 of V_T ln 8 / R_P. The block's own bench settles
+   because it loads PG and PC lightly. The cause (which extracted
+   capacitance holds the injectors or the forcing amplifier back) is not
+   found yet, so the whole chip still simulates the core's schematic.
+   Start-up bench, ss_cold, run on the merge of the drawn core.
+
 Benches and tools
 -----------------
 
