@@ -110,6 +110,7 @@ of the project, and the row it names must then fail.
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | The start-up injectors' enable switch fed from VSS, so the PTAT core never starts | `injectors_on_vss.patch` | core_start: the core current mirrored into VPTAT at the end of start-up, 0.95 to 1.05 of V_T ln 8 / R_P |
+| One Q2 emitter of the drawn core left without its via to E2 | `q2_emitter_via_missing.patch` | lvs of `signoff/ptat_core.toml` |
 
 
 ## Replica and simulation cost
