@@ -48,9 +48,17 @@ PSRR at 1.71 V and 85 C
    at level 55 where VOUT is only 1.15 V. The top of the band is not the
    cause, because the low-VOUT case is as poor. At 1.89 V and 85 C (ff_hot)
    the same bench reads 31.8 dB, so the loss comes with the low supply when
-   hot. We have not yet found which device leaves saturation. The error
-   amplifier's load and cascode are referenced to VIN, so they are the first
-   suspects.
+   hot. A look at the operating point of the falling case at ss, 85 C
+   (ngspice on the bench's own deck, level 55, 3 mA) found every device of
+   the error amplifier and the pass device in saturation at 1.71 V as at
+   1.89 V (pass device Vsd 0.55 V against 0.73 V, load mirror Vsd 0.40 V).
+   GATE carries only 0.12 of the ripple on VIN at 100 kHz at 1.71 V (0.11 at
+   1.89 V), so the pass device sees almost the whole ripple between gate and
+   source, and the rejection rests on the loop gain. It is 20.0 dB at 1.71 V
+   and 39.8 dB at 1.89 V in that run, so the loop gain at 100 kHz falls with
+   the supply. The plan has GATE follow VIN through the amplifier's
+   VIN-referenced load, and this does not happen, so the amplifier's output
+   stage is where the mend belongs.
 
 Loop bench at ss_hot_low
    The loop bench takes its operating point from ``op`` after a 150 us
