@@ -11,35 +11,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from girtrim import design, figures, spice  # noqa: E402
-from girtrim.measure import MeasurementError, crossings, frequency, read_columns  # noqa: E402
+from girtrim.measure import MeasurementError  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
 TARGETS = (1.15, 1.25, 1.30, 1.35, 1.50)
 NOMINAL_VOUT = 1.30
 
 TREP = 20e-9
-EDGE = 1e-9
-SETTLE = 0.2e-6
-PERIODS = 30
+RING_ON = TREP + 1e-9
 # 50 ps as in the trim bench: 0.7% slower than 10 ps at 1.30 V, tt, the same in both
 STEP = 50e-12
-WORKERS = 2
-
-# The window comes from the ring alone at this much below the design VOUT, because the
-# regulator droops when the ring starts. A window that still holds too few edges is run again.
-DROOP = 0.07
-MARGIN = 1.15
-ATTEMPTS = 2
 
 COLUMNS = ("corner", "temp_c", "target_v", "level", "slope", "negative", "vout_design_v", "vout_stopped_v",
-           "vout_v", "vout_drift_mv", "freq_mhz", "cpu_s", "ring_us")
+           "vout_v", "vout_drift_mv", "settle_us", "freq_mhz", "cpu_s", "ring_us")
 
+# The regulator carries the trim bench's load of about 1 mA and the ring's
+# stand-in, so the ring is read as the trim bench reads it. At no load the
+# amplifier stays in its low gear, where VOUT recovers from a disturbance by
+# only a few millivolts a microsecond.
 BODY = """\
 .include benches/fixture.spice
+xrload vout 0 0 sky130_fd_pr__res_high_po w=4 l=15
+{stand_in}
 
 .control
 set num_threads=1
-save v(vout) v(frep) v(xdut.xldo.xcore.b) v(xdut.xldo.xcore.e2) v(xdut.xldo.xslope.vptat) i(vru)
+save {waves} v(xdut.xldo.xcore.b) v(xdut.xldo.xcore.e2) v(xdut.xldo.xslope.vptat) i(vru)
 
 * state with the ring stopped
 op
@@ -51,32 +48,12 @@ let vrp = v(xdut.xldo.xcore.b) - v(xdut.xldo.xcore.e2)
 let vpt = v(xdut.xldo.xslope.vptat)
 let ru = -1/i(vru)
 let frep = v(frep)
-print lev slp neg vout vrp vpt ru frep > state.txt
+print lev slp neg vout vrp vpt ru frep > {name}_state.txt
 
 * output only from the start of the window
 tran {step:g} {stop:g} {start:g}
-wrdata wave.txt v(frep) v(vout)
-rusage trantime
-.endc
-"""
-
-ESTIMATE = """\
-.include spice/replica.spice
-
-vsup supply 0 {vring:g}
-rsup supply vout 1
-cdec vout 0 100p
-vvin vin 0 {{vdd}}
-vrep rep_src 0 pwl(0 0 {trep:g} 0 {rise:g} {{vdd}})
-rrep rep_src en_rep 1k
-xrep vin vout 0 en_rep frep replica
-xcfrep frep 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
-
-.control
-set num_threads=1
-save v(frep)
-tran {step:g} {stop:g}
-wrdata wave.txt v(frep)
+wrdata {name}.txt {waves}
+rusage all
 .endc
 """
 
@@ -95,84 +72,72 @@ def codes(target, temp_c):
     raise RunError(f"no code reaches {target} V at {temp_c:g} C")
 
 
-def ring_estimate(where, temp_c, vring, folder):
-    """Frequency of the ring alone on a stiff supply, for the length of the window."""
-    # 400 MHz/V above 1.07 V is below the slowest ring seen (ss_cold), so 20 periods fit
-    slowest = 400e6 * max(vring - 1.07, 0.05)
-    stop = TREP + 20 * 1e-9 + 20 / slowest
-    body = ESTIMATE.format(vring=vring, trep=TREP, rise=TREP + EDGE, step=STEP, stop=stop)
-    text = spice.deck(f"ring alone at {vring:.3f} V, {temp_c:g} C", body, where, temp_c,
-                      {"vdd": where["vdd"], "vref": where["vref"]})
-    spice.run(text, "estimate", folder)
-    time, (frep,) = read_columns(folder / "wave.txt", 1)
-    (folder / "wave.txt").unlink()
-    return frequency(time, frep, where["vdd"] / 2, start=TREP + 20e-9)
-
-
-def read_wave(path):
-    # ngspice repeats the last time point of a run, so drop repeats before finding edges
-    time, (frep, vout) = read_columns(path, 2)
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], frep[keep], vout[keep]
-
-
-def chip_run(where, temp_c, target, level, slope, window, folder):
-    start = TREP + EDGE + SETTLE
+def chip_run(where, temp_c, target, level, slope, settle, window, folder, stand_in=""):
+    """One whole-chip run with the ring counted from settle after it starts; returns the log and the run name."""
+    name = f"{folder.name}_s{settle * 1e9:.0f}"
+    start = RING_ON + settle
     params = {"vdd": where["vdd"], "vref": where["vref"], "lev": level, "slp": slope, "neg": 0,
               "ramp": 0, "tdel": 1e-6, "tramp": 1e-6, "trep": TREP}
-    body = BODY.format(level=level, slope=slope, step=STEP, stop=start + window, start=start)
+    body = BODY.format(level=level, slope=slope, step=STEP, stop=start + window, start=start, name=name,
+                       waves=spice.RING_WAVES, stand_in=stand_in)
     text = spice.deck(f"replica at {target:.2f} V, {temp_c:g} C", body, where, temp_c, params)
-    return spice.run(text, folder.name, folder), start + window
+    return spice.run(text, name, folder), name
 
 
-def check_state(log, folder, temp_c, vdd):
+def check_state(log, folder, name, temp_c, vdd):
     if f"Doing analysis at TEMP = {temp_c:f}" not in log:
-        raise RunError(f"{folder.name}: ngspice did not run at {temp_c:g} C")
+        raise RunError(f"{name}: ngspice did not run at {temp_c:g} C")
     if "Transient op" in log:
-        raise RunError(f"{folder.name}: the operating point converged only by the transient fallback")
-    state = spice.values(folder / "state.txt")
+        raise RunError(f"{name}: the operating point converged only by the transient fallback")
+    state = spice.values(folder / f"{name}_state.txt")
     problems = figures.check_state(state, temp_c)
     if state["frep"] > 0.05 * vdd:
         problems.append(f"FREP at {state['frep']:.3f} V with EN_REP low")
     if problems:
-        raise RunError(f"{folder.name}: " + "; ".join(problems))
+        raise RunError(f"{name}: " + "; ".join(problems))
+    return state
+
+
+def transient_cpu(log, name):
+    cpu = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("Transient analysis time")]
+    if len(cpu) != 1:
+        raise RunError(f"{name}: no transient time in the log")
+    return cpu[0]
 
 
 def measure(where, temp_c, target, root):
     level, slope = codes(target, temp_c)
     expected = design.vout(level, slope, False, temp_c)
-    start = TREP + EDGE + SETTLE
     tag = f"t{temp_c:+.0f}_v{1000 * target:.0f}"
     folder = root / tag
-    window = MARGIN * PERIODS / ring_estimate(where, temp_c, expected - DROOP, folder / "estimate")
+    vring = expected - figures.RING_ESTIMATE_BELOW
+    alone = spice.ring_alone(where, temp_c, vring, folder)
+    window = figures.RING_WINDOW_MARGIN * (figures.RING_PERIODS + 1) / alone.frequency
+    stand_in = spice.stand_in(alone, vring, where["vdd"])
 
-    for attempt in range(ATTEMPTS):
-        log, stop = chip_run(where, temp_c, target, level, slope, window, folder)
-        check_state(log, folder, temp_c, where["vdd"])
-        time, frep, vout = read_wave(folder / "wave.txt")
-        edges = crossings(time, frep, where["vdd"] / 2)
-        edges = edges[edges >= start]
-        if edges.size > PERIODS or edges.size < 3 or attempt == ATTEMPTS - 1:
+    for settle in figures.RING_SETTLES:
+        log, name = chip_run(where, temp_c, target, level, slope, settle, window, folder, stand_in)
+        stopped = check_state(log, folder, name, temp_c, where["vdd"])
+        cpu = transient_cpu(log, name)
+        time, frep, vout, state_waves = spice.ring_waves(folder / f"{name}.txt")
+        read = figures.ring_read(time, frep, vout, where["vdd"] / 2, RING_ON + settle)
+        print(f"{name}: {read.describe()}", file=sys.stderr, flush=True)
+        problems = figures.check_state(figures.window_state(stopped, time, state_waves, read), temp_c)
+        if problems:
+            raise RunError(f"{name}: in the window, " + "; ".join(problems))
+        drift = figures.drift_problems(read)
+        vout_mean = figures.window_state({}, time, {"vout": vout}, read)["vout"]
+        (folder / f"{name}.txt").unlink()
+        if not drift:
             break
-        print(f"{tag}: {edges.size} edges in {window * 1e6:.3f} us, running a longer window", file=sys.stderr)
-        window = MARGIN * PERIODS * (edges[-1] - edges[0]) / (edges.size - 1) + (edges[0] - start)
+    if drift:
+        raise RunError(f"{name}: {drift[0]}")
 
-    threshold = where["vdd"] / 2
-    freq = frequency(time, frep, threshold, start=start, periods=PERIODS)
-    edges = edges[: PERIODS + 1]
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    vout_mean = np.trapezoid(vout[inside], time[inside]) / (edges[-1] - edges[0])
-    drift = np.interp(edges[-1], time, vout) - np.interp(edges[0], time, vout)
-    stopped = spice.values(folder / "state.txt")["vout"]
-    (folder / "wave.txt").unlink()
-
-    cpu = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("Transient analysis time")]
-    if len(cpu) != 1:
-        raise RunError(f"{tag}: no transient time in the log")
     return {"corner": where["name"], "temp_c": temp_c, "target_v": target, "level": level, "slope": slope,
-            "negative": 0, "vout_design_v": round(expected, 5), "vout_stopped_v": round(stopped, 5),
-            "vout_v": round(float(vout_mean), 5), "vout_drift_mv": round(1e3 * float(drift), 2),
-            "freq_mhz": round(freq / 1e6, 4), "cpu_s": round(cpu[0], 2), "ring_us": round((stop - TREP) * 1e6, 4)}
+            "negative": 0, "vout_design_v": round(expected, 5), "vout_stopped_v": round(stopped["vout"], 5),
+            "vout_v": round(vout_mean, 5), "vout_drift_mv": round(1e3 * read.drift, 3),
+            "settle_us": round(settle * 1e6, 3), "freq_mhz": round(read.frequency / 1e6, 4),
+            "cpu_s": round(cpu, 2), "ring_us": round((RING_ON + settle + window - TREP) * 1e6, 4)}
 
 
 def at_vout(rows, temp_c, vout):
@@ -213,6 +178,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temps", type=float, nargs="+", default=TEMPS)
     parser.add_argument("--targets", type=float, nargs="+", default=TARGETS)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     args = parser.parse_args()
 
     try:
@@ -228,7 +194,7 @@ def main():
     # The table is written again after every run, so a time-out keeps the runs that finished.
     table = where["dir"] / f"replica_{where['name']}.csv"
     rows, failed = [], []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(measure, where, temp, target, root): (temp, target) for temp, target in jobs}
         for future in as_completed(futures):
             temp, target = futures[future]

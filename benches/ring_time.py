@@ -20,21 +20,18 @@ def main():
     level, slope = replica_char.codes(TARGET, TEMP)
     folder = where["dir"] / "ring_1us"
     wall = time.monotonic()
-    log, stop = replica_char.chip_run(where, TEMP, TARGET, level, slope, WINDOW, folder)
+    log, name = replica_char.chip_run(where, TEMP, TARGET, level, slope, 0.0, WINDOW, folder)
     wall = time.monotonic() - wall
-    replica_char.check_state(log, folder, TEMP, where["vdd"])
+    replica_char.check_state(log, folder, name, TEMP, where["vdd"])
 
-    cpu = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("Transient analysis time")]
-    if len(cpu) != 1:
-        raise replica_char.RunError("no transient time in the log")
-    times, frep, _ = replica_char.read_wave(folder / "wave.txt")
-    (folder / "wave.txt").unlink()
-    start = stop - WINDOW
-    ring = frequency(times, frep, where["vdd"] / 2, start=start)
+    cpu = replica_char.transient_cpu(log, name)
+    times, (frep, _, _, _, _) = spice.waves(folder / f"{name}.txt", 5)
+    (folder / f"{name}.txt").unlink()
+    ring = frequency(times, frep, where["vdd"] / 2, start=replica_char.RING_ON)
 
     print(f"ring 1 us at {where['name']}, {TEMP:g} C, level {level}: {ring / 1e6:.1f} MHz, "
           f"{times.size} time points in the window", file=sys.stderr)
-    print(f"ring_cpu_s = {cpu[0]:.4g}")
+    print(f"ring_cpu_s = {cpu:.4g}")
     print(f"ring_wall_s = {wall:.4g}")
     return 0
 

@@ -5,6 +5,7 @@ level codes with the slope code at 0. The procedure in girtrim.trim picks the
 codes, and the ring is then run with them at -20, 0, 27, 55 and 85 C.
 """
 
+import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,45 +13,60 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from girtrim import design, figures, spice, trim  # noqa: E402
-from girtrim.measure import MeasurementError, frequency, read_columns  # noqa: E402
+from girtrim.measure import MeasurementError  # noqa: E402
 
-# The whole chip costs about 11 ms of CPU a time point, so the window is kept
-# short: 0.2 us for the regulator to take the ring's current, then 30 periods.
+# EN_REP rises from 5 ns in 1 ns
+TREP = 5e-9
+RING_ON = TREP + 1e-9
+
 # A 50 ps step read the ring 0.7% slow against a 10 ps step at tt, 1.30 V,
 # 27 C. Other temperatures were not compared.
-SETTLE = 0.2e-6
-PERIODS = 30
-
-
-def slowest_ring(vout):
-    """A floor under the ring's frequency, for the length of the window."""
-    return max(30e6, 450e6 * (vout - 1.07))
+STEP = 50e-12
 
 
 def ring_frequency(where, temp_c, codes, tag):
     name = f"trim_{tag}_{temp_c:+.0f}".replace("+", "p").replace("-", "m")
     folder = where["dir"] / name
-    vout = design.vout(*codes, temp_c)
-    stop = SETTLE + (PERIODS + 5) / slowest_ring(vout)
-    control = "\n".join([
-        f"tran 50p {stop:.4g}",
-        "rusage all",
-        f"wrdata {folder}/wave.txt v(frep) v(vout)",
-        spice.state_lines(codes, f"{folder}/state.txt"),
-    ])
-    body = spice.chip(codes, ramp=0, trep=5e-9, control=control)
-    spice.run(spice.deck(f"girtrim ring, {tag}, {temp_c:g} C", body, where, temp_c, {}), name, folder)
-    problems = figures.check_state(spice.values(folder / "state.txt"), temp_c)
-    if problems:
-        raise MeasurementError(f"{name}: " + "; ".join(problems))
-    time, (frep, _) = read_columns(folder / "wave.txt", 2)
-    return frequency(time, frep, where["vdd"] / 2, start=SETTLE, periods=PERIODS)
+    expected = design.vout(*codes, temp_c)
+    vring = expected - figures.RING_ESTIMATE_BELOW
+    alone = spice.ring_alone(where, temp_c, vring, folder)
+
+    for settle in figures.RING_SETTLES:
+        run = f"{name}_s{settle * 1e9:.0f}"
+        start = RING_ON + settle
+        stop = start + figures.RING_WINDOW_MARGIN * (figures.RING_PERIODS + 1) / alone.frequency
+        control = "\n".join([
+            f"tran {STEP:g} {stop:.4g}",
+            "rusage all",
+            f"wrdata {folder}/{run}.txt {spice.RING_WAVES}",
+            spice.state_lines(codes, f"{folder}/{run}_state.txt"),
+        ])
+        body = spice.stand_in(alone, vring, where["vdd"]) + "\n" + spice.chip(codes, ramp=0, trep=TREP,
+                                                                                control=control)
+        spice.run(spice.deck(f"girtrim ring, {tag}, {temp_c:g} C", body, where, temp_c, {}), run, folder)
+
+        time, frep, vout, state_waves = spice.ring_waves(folder / f"{run}.txt")
+        read = figures.ring_read(time, frep, vout, where["vdd"] / 2, start)
+        print(f"trim: {run}: {read.describe()}", file=sys.stderr)
+        state = figures.window_state(spice.values(folder / f"{run}_state.txt"), time, state_waves, read)
+        problems = figures.check_state(state, temp_c)
+        if problems:
+            raise MeasurementError(f"{run}: " + "; ".join(problems))
+        drift = figures.drift_problems(read)
+        (folder / f"{run}.txt").unlink()
+        if not drift:
+            return read.frequency
+    raise MeasurementError(f"{run}: {drift[0]}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    args = parser.parse_args()
     where = spice.corner()
+
     plan = [(temp, (level, 0, False), f"L{level}") for temp in trim.MEASURE_TEMPS for level in trim.MEASURE_LEVELS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         measured = list(pool.map(lambda job: ring_frequency(where, *job), plan))
     readings = {(temp, codes[0]): freq for (temp, codes, _), freq in zip(plan, measured)}
 
@@ -61,7 +77,7 @@ def main():
           f"predicted {predicted * 100:.2f} %", file=sys.stderr)
 
     checks = [(temp, chosen, "check") for temp in trim.CHECK_TEMPS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: ring_frequency(where, *job), checks))
     frequencies = {temp: freq for (temp, _, _), freq in zip(checks, results)}
     for temp, freq in sorted(frequencies.items()):

@@ -191,6 +191,23 @@ Ring load drooped VOUT
    to 60 mV and recovers at a few mV a microsecond, because the amplifier
    starts in its low gear. The characterisation records the mean VOUT and its
    drift over each window, and fits frequency against the measured VOUT.
+   The characterisation now loads the regulator by about 1 mA, as the trim
+   bench does, and holds a stand-in for the ring (next entry).
+
+VOUT still moving in the ring's counting window
+   The trim bench counted 30 periods after 0.2 us of ring. At tt VOUT still
+   rose by 0.8 to 1.1 mV inside the window from 0 to 85 C (0.2 mV at -20 C),
+   because the ring's start pulls VOUT down by 3 to 10 mV at the 1 mA load and
+   VOUT comes back with a time constant of about 0.1 us. A settle of 0.3 us
+   before 10 periods kept the drift at 0.13 to 0.20 mV, but VOUT was still
+   about 0.4 mV short of its final value, the 27 C reading came out 0.18% low
+   and the trim figure read 0.52% against the 0.70% of the present read, which
+   agrees with a 0.6 us settle within 0.02%. The cold starts of the system
+   bench could not afford that settle either. The benches now hold a stand-in
+   that draws the ring's own current from VOUT until EN_REP rises, count 10
+   periods from 0.05 us, and refuse any window in which VOUT drifts by more
+   than 0.3 mV. Replica ring, under Reading the ring, gives the rule and the
+   comparison. Schematic, trim and system benches at tt.
 
 Whole chip with a running ring is slow
    Every ring time point evaluates about 770 BSIM4 instances and 5251

@@ -14,21 +14,28 @@ Characterisation
 ``make replica-char`` runs ``benches/replica_char.py`` through
 ``signoff sim characterise/replica.toml`` at tt, ss_cold and ff_hot (the
 corners' process, supply and R/C models, each at -20, 27 and 85 C). Every run
-is the whole girtrim with its own regulator feeding the ring. The level code
-(slope 0) is set for a target VOUT of 1.15, 1.25, 1.30, 1.35 or 1.50 V, the
-regulator settles with the ring held off, EN_REP rises at 20 ns, and the ring
-runs 0.2 us before a window of 30 periods, at a 50 ps time step. The state
-check of every bench (VOUT against the design equation, the core current on
-R_P and its mirrored copy) is applied with the ring stopped.
+is the whole girtrim with its own regulator feeding the ring, loaded by about
+1 mA as in the trim bench. The level code (slope 0) is set for a target VOUT
+of 1.15, 1.25, 1.30, 1.35 or 1.50 V, the state check of every bench (VOUT
+against the design equation, the core current on R_P and its mirrored copy)
+is applied with the ring stopped, EN_REP rises at 20 ns, and the ring is read
+as described under Reading the ring below, at a 50 ps time step.
 
-The ring's current pulls VOUT down by 40 to 70 mV when it starts, and the
-regulator, in its low gear, recovers by only a few millivolts a microsecond.
-The table therefore records the mean VOUT over each window and its drift
-across it, and every figure below is taken against that measured VOUT, not
-the design value. The 45 runs are in ``doc/replica_characterisation.csv``,
-which ``make replica-char`` writes from the three corner tables; the figures
-below come from the same runs (``summary`` in ``benches/replica_char.py``).
-All of it is schematic simulation, with wire loads estimated.
+The 45 runs in ``doc/replica_characterisation.csv`` are older than that read.
+They ran the regulator at no load and counted 30 periods after 0.2 us of
+ring. There the ring's current pulled VOUT down by 40 to 70 mV, and the
+regulator, in its low gear, recovered by only a few millivolts a
+microsecond, so VOUT still moved by up to 11 mV across a window. The table
+therefore records the mean VOUT over each window and its drift across it,
+and every figure below is taken against that measured VOUT, not the design
+value. ``make replica-char`` writes the table from the three corner tables,
+and the figures below come from the same runs (``summary`` in
+``benches/replica_char.py``). All of it is schematic simulation, with wire
+loads estimated. ``make replica-char`` has not been run again with the
+present read. Two runs with it at tt, aimed at 1.30 V, read 192.16 MHz at
+27 C and 221.63 MHz at 85 C, both at a measured 1.2965 V, within 0.1 mV of
+VOUT with the ring stopped, with drifts of 0.03 mV and about a minute of CPU
+each (schematic, ``benches/replica_char.py --temps 27 85 --targets 1.30``).
 
 .. list-table:: Ring frequency at a measured VOUT of 1.30 V
    :header-rows: 1
@@ -111,6 +118,86 @@ the CI trim bench at ff_hot then read 3.06% against the 2.5% limit. With the
 joint constants the same comparison gives +0.4 to +1.3% at tt, -0.1 to
 +0.5% at ss_cold and +0.4 to +0.9% at ff_hot.
 
+Reading the ring
+----------------
+
+The trim, system and characterisation benches read the replica the same way
+(``ring_read`` in ``girtrim/figures.py``). A short run of the ring alone on a
+stiff supply, 10 mV below the design VOUT, gives its frequency, which sizes
+the window, and its mean supply current. Until EN_REP rises, a stand-in in
+the whole-chip deck draws that current from VOUT, in proportion to VOUT, and
+it switches off as EN_REP rises. The regulator therefore already carries the
+ring when the ring starts. Counting starts at the first rising edge of FREP
+0.05 us after EN_REP and covers 10 periods. The state check is made on the
+means over those periods, and the drift is the mean VOUT over the last period
+minus the mean over the first.
+
+.. list-table:: Rules of a ring read
+   :header-rows: 1
+
+   * - Rule
+     - Value
+   * - Periods counted
+     - 10, between rising edges of FREP
+   * - Settle before counting
+     - 0.05 us, then 0.3 us if the drift rule refuses the first
+   * - Largest drift across the window
+     - 0.3 mV, about 0.1% of frequency
+   * - Slowest ring that counts as running
+     - 20 MHz
+
+A bench prints every read with its drift, and a read that drifts more than
+0.3 mV after both settles fails the bench with that reason.
+
+Without the stand-in the ring's start pulls VOUT down by 3 to 10 mV at the
+1 mA load, and VOUT comes back with a time constant of about 0.1 us. The
+table below compares reads of the trim bench's check runs at tt, with the
+codes that the trim picks there (level 56, slope 7, falling slope). The
+first three rows are trim benches (``signoff sim signoff/girtrim.toml trim
+--corner tt``), the earlier read before this one and the present read. The
+last two come from a one-off script, not kept in the repository, that ran
+the same bench function with other settles and without the stand-in. All are
+schematic runs.
+
+.. list-table:: Ring frequency at tt by the way it is read
+   :header-rows: 1
+
+   * - Read
+     - f at 27 C
+     - f at 85 C
+     - Largest drift
+     - freq_track
+   * - 30 periods after 0.2 us, no stand-in
+     - 198.44 MHz
+     - 197.46 MHz
+     - 1.13 mV
+     - 0.49%
+   * - 10 periods after 0.3 us, no stand-in
+     - 198.61 MHz
+     - 197.58 MHz
+     - 0.20 mV
+     - 0.52%
+   * - 10 periods after 0.05 us, stand-in
+     - 198.94 MHz
+     - 197.54 MHz
+     - 0.08 mV
+     - 0.70%
+   * - 10 periods after 0.3 us, stand-in
+     - 198.82 MHz
+     - 197.61 MHz
+     - 0.01 mV
+     -
+   * - 10 periods after 0.6 us, no stand-in
+     - 198.96 MHz
+     - 197.58 MHz
+     - 0.02 mV
+     -
+
+The read after 0.3 us without the stand-in meets the drift rule, but VOUT is
+still about 0.4 mV short of its final value there and the 27 C reading comes
+out 0.18% low. With the stand-in, the reads after 0.05 us agree with a 0.6 us
+settle without it within 0.02%.
+
 Simulation cost
 ---------------
 
@@ -120,3 +207,25 @@ time) in ``make ring-time``; the characterisation runs give 210 to 324 s a
 microsecond over the corners. This is why the ring runs only in final windows
 of a few hundred nanoseconds in the benches, and why the characterisation
 stays out of CI.
+
+With the stand-in, a read needs about 0.1 us of ring in place of 0.4 to
+0.7 us. The table gives the ngspice analysis time summed over every run of a
+bench at tt, and the whole-chip time points. A whole-chip point took 16 to
+18 ms of CPU in these runs, on a machine shared with other simulations.
+
+.. list-table:: CPU of the ring benches at tt
+   :header-rows: 1
+
+   * - Bench
+     - Earlier read
+     - Present read
+   * - trim (9 whole-chip runs)
+     - 31.0 min, 106,100 points
+     - 8.2 min, 22,800 points
+   * - system (6 cold starts)
+     - 16.1 min, 53,200 points
+     - 7.3 min, 26,600 points
+
+The trim bench took 7.5 minutes at ss_cold and 7.4 at ff_hot. A bench runs
+its ngspice runs two at a time by default, and its ``--jobs`` option in
+``signoff/girtrim.toml`` sets the count.

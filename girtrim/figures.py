@@ -1,9 +1,11 @@
 """Figures of the regulator benches, from the records the decks write."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import design
-from .measure import MeasurementError, _finite_arrays
+from .measure import MeasurementError, _finite_arrays, edge_window, window_drift, window_mean
 
 BAND = (1.22, 1.38)
 VOUT_TOLERANCE = 0.025
@@ -14,6 +16,21 @@ REGULATED = 0.025
 SETTING_HOLDS = 19
 SETTLE_HOLD = 0
 LOAD_HOLD = 17
+
+# Replica ring reads. The benches hold a stand-in for the ring's current until
+# it starts, so 0.05 us is tried first. Without the stand-in VOUT dips by 3 to
+# 10 mV at the 1 mA load and settles with a time constant of about 0.1 us,
+# and 0.3 us is the settle tried next. 0.3 mV of drift is about 0.1% of
+# frequency.
+RING_SETTLES = (0.05e-6, 0.3e-6)
+RING_PERIODS = 10
+RING_FLOOR_HZ = 20e6
+DRIFT_LIMIT = 0.3e-3
+
+# The window is sized from the ring alone 10 mV below the design VOUT, because
+# the regulated VOUT sits up to about 8 mV under it.
+RING_ESTIMATE_BELOW = 0.01
+RING_WINDOW_MARGIN = 1.1
 
 
 def core_current_expected(temp_c, unit_ohm):
@@ -152,3 +169,40 @@ def span_records(time, vout, bits, hold_index, hold, holds, vdd):
         load = 3e-3 if index == LOAD_HOLD else 0.0
         records.append((int(high[10]), slope, level, load, float(vout[at])))
     return records
+
+
+@dataclass(frozen=True)
+class RingRead:
+    frequency: float
+    begin: float
+    end: float
+    drift: float
+
+    def describe(self):
+        return (f"{self.frequency / 1e6:.2f} MHz over {self.end - self.begin:.4g} s from {self.begin:.4g} s, "
+                f"VOUT drift {self.drift * 1e3:+.3f} mV")
+
+
+def ring_read(time, frep, vout, threshold, start, periods=RING_PERIODS):
+    """Frequency over whole ring periods from start, and VOUT's drift across them."""
+    edges = edge_window(time, frep, threshold, start, periods)
+    freq = periods / (edges[-1] - edges[0])
+    if freq < RING_FLOOR_HZ:
+        raise MeasurementError(f"ring at {freq / 1e6:.2f} MHz, below the {RING_FLOOR_HZ / 1e6:g} MHz floor, "
+                               "counts as stopped")
+    return RingRead(float(freq), float(edges[0]), float(edges[-1]), window_drift(time, vout, edges))
+
+
+def drift_problems(read):
+    if abs(read.drift) > DRIFT_LIMIT:
+        return [f"VOUT drifted {read.drift * 1e3:+.3f} mV over the counting window, "
+                f"above {DRIFT_LIMIT * 1e3:g} mV"]
+    return []
+
+
+def window_state(state, time, waves, read):
+    """A state record with the given waveforms averaged over the read's counting window."""
+    inside = dict(state)
+    for name, wave in waves.items():
+        inside[name] = window_mean(time, wave, read.begin, read.end)
+    return inside

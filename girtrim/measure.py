@@ -58,6 +58,38 @@ def frequency(time, signal, threshold, edge="rise", start=None, periods=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def edge_window(time, signal, threshold, start, periods):
+    """The first periods + 1 rising edges at or after start."""
+    if periods < 2:
+        raise MeasurementError("a window needs at least two periods")
+    edges = crossings(time, signal, threshold, "rise")
+    edges = edges[edges >= start]
+    if edges.size < periods + 1:
+        raise MeasurementError(f"{edges.size} rising edges after {start:g} s, {periods + 1} needed")
+    return edges[: periods + 1]
+
+
+def window_mean(time, signal, begin, end):
+    """Time average of a signal from begin to end, with both ends interpolated."""
+    time, signal = _finite_arrays(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasurementError(f"window {begin:g} to {end:g} s lies outside the record")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (end - begin))
+
+
+def window_drift(time, signal, edges):
+    """Mean over the last period of a window of edges minus the mean over its first."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("a drift needs at least three rising edges in order")
+    return window_mean(time, signal, edges[-2], edges[-1]) - window_mean(time, signal, edges[0], edges[1])
+
+
 def duty_cycle(time, signal, threshold, start=None):
     rises = crossings(time, signal, threshold, "rise")
     falls = crossings(time, signal, threshold, "fall")

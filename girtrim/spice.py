@@ -3,7 +3,12 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
+
+from .measure import edge_window, read_columns, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -97,3 +102,74 @@ print lev slp neg vout vrp vpt ru > {path}"""
 def state_lines(codes, path):
     level, slope, negative = codes
     return STATE.format(level=level, slope=slope, negative=int(negative), path=path)
+
+
+ALONE = """\
+.include spice/replica.spice
+
+vsup supply 0 {vring:g}
+rsup supply vout 1
+cdec vout 0 100p
+vvin vin 0 {vdd:g}
+vrep rep_src 0 pwl(0 0 {ring_on:g} 0 {rise:g} {vdd:g})
+rrep rep_src en_rep 1k
+xrep vin vout 0 en_rep frep replica
+xcfrep frep 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+
+.control
+set num_threads=1
+save v(frep) i(vsup)
+tran {step:g} {stop:g}
+rusage all
+wrdata {wave} v(frep) i(vsup)
+.endc
+"""
+
+
+@dataclass(frozen=True)
+class RingAlone:
+    frequency: float
+    current: float
+
+
+def ring_alone(where, temp_c, vring, folder, step=50e-12, periods=6):
+    """The replica alone on a stiff supply: its frequency, to size a whole-chip window, and its mean current."""
+    ring_on = 20e-9
+    # 400 MHz/V above 1.07 V lies under the slowest ring characterised (ss_cold)
+    slowest = 400e6 * max(vring - 1.07, 0.05)
+    stop = 2 * ring_on + (periods + 1) / slowest
+    folder = Path(folder)
+    wave = folder / "alone.txt"
+    body = ALONE.format(vring=vring, vdd=where["vdd"], ring_on=ring_on, rise=ring_on + 1e-9, step=step,
+                        stop=stop, wave=wave)
+    run(deck(f"ring alone at {vring:.3f} V, {temp_c:g} C", body, where, temp_c, {}), "alone", folder)
+    time, (frep, current) = waves(wave, 2)
+    edges = edge_window(time, frep, where["vdd"] / 2, 2 * ring_on, periods)
+    wave.unlink()
+    return RingAlone(periods / (edges[-1] - edges[0]), -window_mean(time, current, edges[0], edges[-1]))
+
+
+# Until EN_REP rises, a stand-in draws the ring's own mean current from VOUT,
+# so the regulator already carries the ring when it starts.
+STAND_IN = "bstand vout 0 i = {current:.4g} * v(vout) / {vout:.4g} * (1 - v(en_rep) / {vdd:g})"
+
+
+def stand_in(alone, vring, vdd):
+    """The stand-in line for a ring alone that was run at vring."""
+    return STAND_IN.format(current=alone.current, vout=vring, vdd=vdd)
+
+
+def waves(path, columns):
+    """A wrdata record with repeated time points dropped, as ngspice may repeat the last one."""
+    time, records = read_columns(path, columns)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], [record[keep] for record in records]
+
+
+RING_WAVES = "v(frep) v(vout) v(xdut.xldo.xcore.b) v(xdut.xldo.xcore.e2) v(xdut.xldo.xslope.vptat)"
+
+
+def ring_waves(path):
+    """FREP, VOUT and the core's state records from a wrdata of RING_WAVES."""
+    time, (frep, vout, base, emitter, vptat) = waves(path, 5)
+    return time, frep, vout, {"vout": vout, "vrp": base - emitter, "vpt": vptat}

@@ -97,8 +97,9 @@ One bench at one corner while designing: `make sim BENCH=loop CORNER=ss_cold`.
 
 Two runs stay out of CI because of their cost. `make replica-char` measures
 the replica ring's frequency against VOUT at -20, 27 and 85 C at every corner
-on the whole chip and refits the trim constants (about an hour of CPU a
-corner), and `make ring-time` times 1 us of running ring on the whole chip.
+on the whole chip and refits the trim constants (15 runs a corner, of one to
+a few minutes of CPU each), and `make ring-time` times 1 us of running ring on
+the whole chip.
 
 ## Replica and simulation cost
 
@@ -114,8 +115,9 @@ VOUT of 1.30 V):
 
 `doc/replica.rst` has the method and the rest of the figures. One microsecond
 of running ring on the whole chip (tt, 27 C, 1.30 V, 50 ps step) took 331 s of
-CPU and 340 s of wall time in `make ring-time`, so the benches run the ring
-only in final windows of a few hundred nanoseconds.
+CPU and 340 s of wall time in `make ring-time`. The benches therefore hold a
+stand-in for the ring's current until the ring starts, and run the ring for
+only about 0.1 us at the end of each run.
 
 ## Where things are
 
