@@ -221,10 +221,10 @@ bench at tt, and the whole-chip time points. A whole-chip point took 16 to
      - Present read
    * - trim (9 whole-chip runs)
      - 31.0 min, 106,100 points
-     - 8.2 min, 22,800 points
+     - 7.8 min, 22,800 points
    * - system (6 cold starts)
      - 16.1 min, 53,200 points
-     - 7.3 min, 26,600 points
+     - 7.4 min, 26,600 points
 
 The trim bench took 7.5 minutes at ss_cold and 7.4 at ff_hot. A bench runs
 its ngspice runs two at a time by default, and its ``--jobs`` option in
