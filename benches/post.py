@@ -81,6 +81,41 @@ def loop(folder, temp_c):
     return {"pm_deg": min(margins), "ugf_mhz": min(crossings) / 1e6, "sign_gain": min(signs)}
 
 
+def stability(folder, temp_c):
+    sweeps = {}
+    for tag in ("pos", "neg"):
+        for loop in AUX_LOOPS:
+            if not all(state_ok(folder, f"{tag}_{loop}_{kind}", temp_c) for kind in ("v", "i")):
+                return None
+            freq, (driven, returned) = read_complex(folder / f"loopv_{tag}_{loop}.txt", 2)
+            probe_freq, (probe,) = read_complex(folder / f"loopi_{tag}_{loop}.txt", 1)
+            if not np.array_equal(freq, probe_freq):
+                raise MeasurementError(f"{loop} ({tag}): the two injections differ in frequency")
+            sweeps[tag, loop] = (freq, driven, returned, probe)
+    return figures.aux_margins(sweeps, AUX_LOOPS)
+
+
+# core forcing amplifier, the two converter OTAs and the DAC drain amplifier
+AUX_LOOPS = ("core", "v2i", "v2i_flat", "dac")
+
+
+def filter_corner(folder, temp_c):
+    state = values(folder / "state.txt")
+    problems = figures.check_core(state, temp_c)
+    if state.get("open", 0.0) < BYPASS_OPEN * state.get("vin", np.inf):
+        problems.append(f"bypass not open, its control at {state.get('open', float('nan')):.3f} V")
+    for problem in problems:
+        print(f"state: {problem}", file=sys.stderr)
+    if problems:
+        return None
+    freq, (vfilt, vptat) = read_complex(folder / "filter.txt", 2)
+    return {"corner_hz": figures.corner_frequency(freq, vfilt, vptat)}
+
+
+# the filter's bypass switch is open when its control is near VIN
+BYPASS_OPEN = 0.9
+
+
 def startup(folder, temp_c):
     if not state_ok(folder, "end", temp_c):
         return None
@@ -109,7 +144,7 @@ HOLDS = 32 * figures.SETTING_HOLDS
 
 
 BENCHES = {"noise": noise, "psrr": psrr, "step": step, "iq": iq, "loop": loop,
-           "startup": startup, "vspan": vspan}
+           "stability": stability, "startup": startup, "vspan": vspan, "filter": filter_corner}
 
 
 def main():

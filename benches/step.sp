@@ -6,6 +6,10 @@ iload vout 0 dc 0.5m pwl(0 0.5m 10u 0.5m 11u 3m 25u 3m 26u 0.5m 40u 0.5m)
 .control
 set num_threads=1
 
+* The transient starts from the state 150 us after VIN steps up from zero. Newton
+* and gmin stepping can fail here and fall back to a transient of 100 steps, which
+* left the chip half started in negtop at ff_hot (VOUT 1.78 V). The state is read
+* from the transient's first point. reset clears the setting, so it follows every reset.
 foreach case 1 2 3 4
   if $case = 1
     set tag = pos
@@ -30,17 +34,19 @@ foreach case 1 2 3 4
   alterparam lev = $lv
   alterparam neg = $ng
   reset
-  op
+  optran 0 0 0 100n 150u 0
+  tran 10n 40u
+  wrdata $inputdir/step_{$tag}.txt v(vout)
+
+  * the state of the transient itself, at its first point
   let lev = $lv
   let slp = 15
   let neg = $ng
-  let vout = v(vout)
-  let vrp = v(xdut.xldo.xcore.b) - v(xdut.xldo.xcore.e2)
-  let vpt = v(xdut.xldo.xslope.vptat)
-  let ru = -1/i(vru)
+  let vout = v(vout)[0]
+  let vrp = v(xdut.xldo.xcore.b)[0] - v(xdut.xldo.xcore.e2)[0]
+  let vpt = v(xdut.xldo.xslope.vptat)[0]
+  let ru = -1/i(vru)[0]
   print lev slp neg vout vrp vpt ru > $inputdir/state_{$tag}.txt
-  tran 10n 40u
-  wrdata $inputdir/step_{$tag}.txt v(vout)
 end
 .endc
 .end

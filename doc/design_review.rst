@@ -88,10 +88,11 @@ Second review of the plan
        temperature after a warm-up from -20 C.
      - high
      - The filter resistor is a pfet unit biased by replicas from the core,
-       whose conductance follows I/V_T and stays flat. The corner is 0.82 to
-       1.50 Hz at tt, ss_cold and ff_hot, each at -20, 27 and 85 C.
-     - Block bench ``benches/blocks/filter.sp`` at the three corners and
-       three temperatures, run outside CI. A CI row is pending.
+       whose conductance follows I/V_T and stays flat. The corner is 0.83 to
+       1.53 Hz at tt, ss_cold and ff_hot, each at -20, 27 and 85 C.
+     - filter bench (own row filter_corner, 0.5 to 5 Hz) at the three
+       corners and three temperatures, with the core state and the open
+       bypass checked first.
    * - On a slow VIN ramp the bypass opens early and stores a wrong PTAT
        voltage.
      - high

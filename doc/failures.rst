@@ -91,6 +91,18 @@ VFILT off VPTAT by simulator tolerance
    0.5 mV off in the operating point. The filter bench sets abstol 1e-15 and
    chgtol 1e-18.
 
+Filter corner read from a power-up transient
+   A first CI filter bench took its operating point from 300 us of optran
+   and read about 0.025 Hz at tt, 27 C. The resistor's gate bias VGR sat at
+   1.001 V, next to VPTAT, against 0.437 V at the DC operating point,
+   because it settles on its replica chain's small current and falls
+   through 0.45 V only 3.6 ms after power-up. The filter bench now takes a
+   DC operating point, seeded at the core's mirror gates, and reads 1.12 Hz
+   there (run folders filter_tt_1, inv_filter and filter_tt_2). The loop,
+   PSRR, noise and stability benches take optran operating points, so their
+   PTAT filter runs with its resistor nearly off. Only the noise bench's
+   small filter terms can see it.
+
 Slow Newton on the core (open)
    The core alone needs 734 (tt), over 5000 (ss_cold) and 922 (ff_hot) Newton
    iterations from a cold guess. The pfet mirror load of the forcing amplifier
@@ -201,11 +213,13 @@ Whole chip with a running ring is slow
 Slope DAC and converters
 ------------------------
 
-Drain amplifier with 39 degrees at ff_hot
-   Probed in its own loop, the DAC's drain amplifier had 47.9 degrees at tt,
-   52.7 at ss_cold and 39.1 at ff_hot with a 30 by 30 um Miller MIM. At 45 by
-   45 um it read 61.9, 65.7 and 55.1 degrees (schematic, stability bench at
-   each corner, on the branch described under the converters below).
+Drain amplifier with 40 degrees at ff_hot
+   Probed in its own loop (at the drain amplifier's input gate on RD), the
+   DAC's drain amplifier read 48.3 degrees at tt, 54.7 at ss_cold and 39.6
+   at ff_hot with a 30 by 30 um Miller MIM, worst of both polarities at
+   slope 15. At 45 by 45 um it reads 63.8, 67.4 and 55.6 degrees
+   (schematic, stability bench, run folders stab_tt_c1, stab_ss_cold_c1 and
+   stab_ff_hot_c1, then stab_tt_c3, stab_ss_cold_c3 and stab_ff_hot_c3).
 
 Steered units on filtered lines met the noise row but lost the output-range walk (open)
    The second noise attempt filtered the sinks' gate line after the DAC's
@@ -252,17 +266,18 @@ Lift 1.2% high
    The kit's pnp gives a delta VBE 1.2% above V_T ln 8, so R_V is 89 units
    instead of 88.
 
-Converter OTAs with 34 to 50 degrees of phase margin
-   The stability bench opens each converter at the input gate on R_V or R_F
-   and found 36.5, 34.5 and 35.9 degrees for v2i and 46.1, 42.8 and 49.8 for
-   v2i_flat at tt, ss_cold and ff_hot (schematic, ``signoff sim
-   signoff/girtrim.toml stability --corner CORNER``, worst of both slope
-   polarities). The loops cross near 0.5 MHz, where the poles at the mirror
-   and at X already cost most of the phase. Doubling the MOS capacitance on
-   PGV and PGF to 12 units halves the crossing and gives 56.4, 54.4 and 55.2
-   degrees for v2i and 64.0, 61.1 and 66.8 for v2i_flat in the same runs.
-   PGV and PGF then slew about twice as long at power-up (1 uA into about
-   50 pF).
+Converter OTAs with 34 to 48 degrees of phase margin
+   The stability bench opens each converter at its input gate on R_V or R_F.
+   With 6 units of MOS capacitance on PGV and PGF it read 36.5 and 34.5
+   degrees for v2i and 45.9 and 42.6 for v2i_flat at tt and ss_cold (worst
+   of both polarities, run folders stab_tt_2 and stab_ss_cold_2). The loops
+   cross near 0.5 MHz, where the poles at X and at the mirror already cost
+   most of the phase. With 12 units the crossing halves, and v2i reads
+   56.4, 54.4 and 55.2 degrees and v2i_flat 64.0, 61.0 and 66.8 at tt,
+   ss_cold and ff_hot (run folders stab_tt_c1, stab_ss_cold_c1 and
+   stab_ff_hot_c1). PGV and PGF slew about twice as long at power-up (1 uA
+   into about 50 pF), and the stability bench's 150 us power-up transients
+   still settle at every corner.
 
 Branch with the stability bench, drift rule and placed trim levels not taken (open)
    The larger converter capacitors and the DAC drain amplifier's Miller MIM
@@ -279,7 +294,9 @@ Branch with the stability bench, drift rule and placed trim levels not taken (op
    among the changes. The planted fault made the iq bench refuse its figure,
    which signoff counts as an error and not as a caught fault. None of it
    was taken. Its figures otherwise: stability 54.4 degrees at worst, filter
-   corner 0.83 to 1.50 Hz, trim drifts under 0.21 mV at tt and ff_hot.
+   corner 0.83 to 1.50 Hz, trim drifts under 0.21 mV at tt and ff_hot. The
+   dead core in the step bench is explained under Benches and tools: the
+   loop probes alone were enough to make that case's operating point fail.
 
 Benches and tools
 -----------------
@@ -348,14 +365,43 @@ Parallel runs of one bench share a folder
    each have their own --out.
 
 Transient operating point before a transient analysis
-   ngspice's optran runs its own transient for the operating point of op, ac
-   and noise analyses, but before a transient analysis it runs only 100 time
-   steps of it. With a 50 ps step that is 5 ns, and the trim bench's check
-   run at -20 C started from a dead chip. In the step bench an op after a
-   transient in the same deck also came up dead at tt. The benches with a
-   transient keep the seeded operating point, and their state check stands
-   guard; the loop, PSRR and noise benches use optran, which signoff reports
-   as the transient fallback.
+   When Newton, gmin stepping and source stepping all fail, ngspice falls
+   back to a transient of 100 time steps for the operating point. With a
+   50 ps step that is 5 ns, and the trim bench's check run at -20 C started
+   from a dead chip. In the step bench an op after a transient in the same
+   deck also came up dead at tt. Set by the optran command after the last
+   reset, ngspice 45 runs the whole optran transient before a transient
+   analysis too (1 uA into 1 nF reads 150 mV at the start of a transient
+   after 150 us of optran). The trim and system benches keep the seeded
+   operating point, and their state check stands guard; the loop, PSRR,
+   noise, stability and step benches use optran, which signoff reports as
+   the transient fallback.
+
+Step bench started from a half-started chip
+   With only the four 0 V loop probes added to the leaf cells, the step
+   bench at ff_hot printed 506.6 mV of undershoot. In its negtop case
+   (SLOPE_NEG high, level 61) the op needed source stepping, and the
+   transient's own operating point then failed all three methods and fell
+   back to 100 steps of 10 ns. The transient began with VOUT at 1.78 V and
+   12.9 mV across R_P instead of 65 mV, while the state check read the
+   separate op, which was right. The earlier branch's dead core in the same
+   case fits this fallback. The step bench now starts every case from
+   150 us of optran and reads its state from the transient's first point.
+   At ff_hot it reads 37.10 mV with the probes, against 37.09 mV before
+   them (schematic, run folders step_ff_hot_probes, step_ff_hot_optran and
+   step_ff_hot_base).
+
+Ideal load current during a power-up transient
+   The stability bench first loaded VOUT with an ideal 1 mA sink. In the
+   power-up transient that sets its operating point, the sink pulls VOUT
+   as far as 1.7 V below ground before the regulator starts, and after the DAC's Miller
+   MIM grew to 45 by 45 um the core stayed dead in the positive case at tt
+   (VOUT 0.30 V, 0.04 mV across R_P, run folder stab_tt_c2). With no load,
+   with a 1.3 kohm load, or with the smaller MIM the same transient starts
+   the core, and a real 1 us ramp of the whole chip starts it with either
+   MIM and settles VOUT to 1.3018 V by 150 us. The load is now a resistor,
+   which draws nothing until VOUT rises. The loop bench still applies ideal
+   sinks of up to 3 mA through its power-up transient.
 
 Output range read before VOUT had settled
    Each setting of the output-range bench followed a level-0 hold, and at

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import design
-from .measure import MeasurementError, _finite_arrays
+from .measure import MeasurementError, _finite_arrays, loop_gain, phase_margin
 
 BAND = (1.22, 1.38)
 VOUT_TOLERANCE = 0.025
@@ -25,14 +25,23 @@ def check_state(state, temp_c):
     """Problems with the operating state, empty when VOUT and the core are right."""
     try:
         level, slope, negative = int(state["lev"]), int(state["slp"]), bool(state["neg"])
-        vout, core_volts, unit_ohm = state["vout"], state["vrp"], state["ru"]
-        copy_volts = state["vpt"]
+        vout = state["vout"]
     except KeyError as missing:
         return [f"state record lacks {missing}"]
     problems = []
     expected = design.vout(level, slope, negative, temp_c)
     if abs(vout - expected) > VOUT_TOLERANCE:
         problems.append(f"VOUT {vout:.4f} V, design equation {expected:.4f} V")
+    return problems + check_core(state, temp_c)
+
+
+def check_core(state, temp_c):
+    """Problems with the PTAT core's current and its mirrored copy in VPTAT."""
+    try:
+        core_volts, copy_volts, unit_ohm = state["vrp"], state["vpt"], state["ru"]
+    except KeyError as missing:
+        return [f"state record lacks {missing}"]
+    problems = []
     current = core_volts / (design.R_P_UNITS * unit_ohm)
     ideal = core_current_expected(temp_c, unit_ohm)
     if abs(current / ideal - 1) > CORE_TOLERANCE:
@@ -43,6 +52,55 @@ def check_state(state, temp_c):
     if abs(copy / ideal - 1) > CORE_TOLERANCE:
         problems.append(f"mirrored core current {copy * 1e6:.3f} uA, V_T ln 8 / R_P {ideal * 1e6:.3f} uA")
     return problems
+
+
+def aux_margins(sweeps, loops):
+    """Worst phase margin of each loop over its cases, and of all loops.
+
+    sweeps maps (case, loop) to (freq, driven, returned, probe), the records
+    of a voltage and a current injection at the loop's break. Every loop must
+    have at least one sweep.
+    """
+    worst = {}
+    for (case, loop), (freq, driven, returned, probe) in sweeps.items():
+        if loop not in loops:
+            raise MeasurementError(f"unknown loop {loop!r} in case {case!r}")
+        try:
+            _, margin = phase_margin(freq, loop_gain(driven, returned, probe))
+        except MeasurementError as error:
+            raise MeasurementError(f"{loop} ({case}): {error}") from error
+        worst[loop] = min(worst.get(loop, np.inf), margin)
+    missing = [loop for loop in loops if loop not in worst]
+    if missing:
+        raise MeasurementError(f"no sweep for {', '.join(missing)}")
+    figures = {f"{loop}_pm_deg": worst[loop] for loop in loops}
+    figures["aux_pm_deg"] = min(worst.values())
+    return figures
+
+
+def corner_frequency(freq, output, source, passband=0.02):
+    """-3 dB frequency of a low-pass from the complex output over its source.
+
+    The sweep must start in the passband, with a gain within passband of 1.
+    """
+    freq = np.asarray(freq, dtype=float)
+    output, source = np.asarray(output, dtype=complex), np.asarray(source, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or freq.shape != output.shape or freq.shape != source.shape:
+        raise MeasurementError("filter records differ in shape")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("frequency must be positive and increase")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(source)) or np.any(source == 0):
+        raise MeasurementError("no signal at the filter's input")
+    gain = np.abs(output / source)
+    if abs(gain[0] - 1) > passband:
+        raise MeasurementError(f"gain {gain[0]:.4f} at {freq[0]:g} Hz; the sweep does not start in the passband")
+    below = np.nonzero(gain < 1 / np.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasurementError("the gain never falls by 3 dB in the sweep")
+    k = below[0]
+    log_f, log_g = np.log(freq[k - 1 : k + 1]), np.log(gain[k - 1 : k + 1])
+    share = (np.log(1 / np.sqrt(2)) - log_g[0]) / (log_g[1] - log_g[0])
+    return float(np.exp(log_f[0] + share * (log_f[1] - log_f[0])))
 
 
 def undershoot(time, vout, step_time):

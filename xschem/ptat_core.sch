@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 720 -330 0 0 {name=l33 lab=VIN}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l34 lab=VIN}
 T {half unit} 740 -264 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=ML2 W=20 L=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 -270 0 0 {name=l35 lab=PG}
+C {devices/lab_pin.sym} 970 -270 0 0 {name=l35 lab=AMP_OUT}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l36 lab=PD}
 C {devices/lab_pin.sym} 970 -330 0 0 {name=l37 lab=VIN}
 C {devices/lab_pin.sym} 970 -300 0 0 {name=l38 lab=VIN}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 720 -70 0 0 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l42 lab=VSS}
 T {1000 um2 for offset} 740 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -100 0 0 {name=MN2 W=50 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 970 -130 0 0 {name=l43 lab=PG}
+C {devices/lab_pin.sym} 970 -130 0 0 {name=l43 lab=AMP_OUT}
 C {devices/lab_pin.sym} 930 -100 0 0 {name=l44 lab=A}
 C {devices/lab_pin.sym} 970 -70 0 0 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 970 -100 0 0 {name=l46 lab=VSS}
@@ -200,3 +200,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2850 -30 0 0 {name=l121 lab=VIN}
 C {devices/lab_pin.sym} 2850 30 0 0 {name=l122 lab=PG}
 T {10 pF, phase margin with few consumers on PG} 2880 36 0 0 0.2 0.2 {}
+T {0 V, loop break for the stability bench} 3370 -264 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 3350 -200 0 0 {name=Vloop value=0}
+C {devices/lab_pin.sym} 3350 -230 0 0 {name=l123 lab=PG}
+C {devices/lab_pin.sym} 3350 -170 0 0 {name=l124 lab=AMP_OUT}

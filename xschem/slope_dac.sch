@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1120 -320 0 0 {name=q28 lab=VIN}
 T {pair Vsg of 0.7 to 1 V lifts ATAIL clear of the load's Vgs at VSET = 0.17 V} 1060 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MA1 W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -170 0 0 {name=q29 lab=AD1}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=q30 lab=RD}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=q30 lab=SENSE}
 C {devices/lab_pin.sym} 1120 -230 0 0 {name=q31 lab=ATAIL}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=q32 lab=ATAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MA2 W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -200,6 +200,11 @@ C {devices/lab_pin.sym} 1280 -80 0 0 {name=q42 lab=AD1}
 C {devices/lab_pin.sym} 1320 -50 0 0 {name=q43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -80 0 0 {name=q44 lab=VSS}
 T {Miller cap across the reference: RD is a high-impedance node too} 1400 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -80 0 0 {name=CC W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {45 by 45 um: 30 by 30 left the amplifier 40 degrees at ff_hot} 1520 -64 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -80 0 0 {name=CC W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -110 0 0 {name=q45 lab=NG}
 C {devices/lab_pin.sym} 1500 -50 0 0 {name=q46 lab=RD}
+T {0 V, loop break for the stability bench} 1720 -144 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 1700 -80 0 0 {name=Vloop value=0}
+C {devices/lab_pin.sym} 1700 -110 0 0 {name=q47 lab=SENSE}
+C {devices/lab_pin.sym} 1700 -50 0 0 {name=q48 lab=RD}

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -200 -190 0 0 {name=p50 lab=PCV}
 T {input pair, weak inversion; X on the diode side so a high X raises PGV} 60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=p6 lab=D1}
-C {devices/lab_pin.sym} 80 0 0 0 {name=p7 lab=X}
+C {devices/lab_pin.sym} 80 0 0 0 {name=p7 lab=SENSE}
 C {devices/lab_pin.sym} 120 30 0 0 {name=p8 lab=TAIL}
 C {devices/lab_pin.sym} 120 0 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -61,7 +61,8 @@ C {devices/lab_pin.sym} 500 70 0 0 {name=p34 lab=X,NV[87:0]}
 C {devices/lab_pin.sym} 500 130 0 0 {name=p35 lab=NV[87:0],VSS}
 C {devices/lab_pin.sym} 480 100 0 0 {name=p36 lab=VSS}
 T {dominant pole on PGV, and PGV follows VIN so the DAC sources reject ripple} 660 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MC[5:0] W=25 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {12 units: with 6 the loop had 34 to 37 degrees, the poles at X and the mirror sitting near its crossing} 740 -164 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MC[11:0] W=25 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -170 0 0 {name=p37 lab=VIN}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=p38 lab=PGV}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=p39 lab=VIN}
@@ -83,3 +84,7 @@ C {devices/lab_pin.sym} 120 430 0 0 {name=p59 lab=PCV}
 C {devices/lab_pin.sym} 80 400 0 0 {name=p60 lab=PCV}
 C {devices/lab_pin.sym} 120 370 0 0 {name=p61 lab=VIN}
 C {devices/lab_pin.sym} 120 400 0 0 {name=p62 lab=VIN}
+T {0 V, loop break for the stability bench} -80 -64 0 0 0.2 0.2 {}
+C {devices/vsource.sym} -100 0 0 0 {name=Vloop value=0}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=p63 lab=SENSE}
+C {devices/lab_pin.sym} -100 30 0 0 {name=p64 lab=X}
