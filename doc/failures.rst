@@ -396,8 +396,8 @@ Ideal load current during a power-up transient
    power-up transient that sets its operating point, the sink pulls VOUT as
    far as 1.7 V below ground before the regulator starts, and after the
    DAC's Miller MIM grew to 45 by 45 um the core stayed dead in the
-   positive case at tt
-   (VOUT 0.30 V, 0.04 mV across R_P, run folder stab_tt_c2). With no load,
+   positive case at tt (VOUT 0.30 V, 0.04 mV across R_P, run folder
+   stab_tt_c2). With no load,
    with a 1.3 kohm load, or with the smaller MIM the same transient starts
    the core, and a real 1 us ramp of the whole chip starts it with either
    MIM and settles VOUT to 1.3018 V by 150 us. The load is now a resistor,
