@@ -103,7 +103,7 @@ ring-time: netlists $(VENV)
 # make -j4 crossings runs four at a time, and each log ends with its rows
 CROSSING_CONFIG := signoff/crossings.toml
 CROSSING_CORNERS := ss_cold_typrc ff_hot_low ss_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := startup iq loop psrr step
+CROSSING_BENCHES := startup iq loop psrr step stability filter
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b).$(c).log))
 
 crossings: $(CROSSING_LOGS)

@@ -182,6 +182,15 @@ Continuous boost in place of the gears cut the margin to 21 degrees (open)
    not taken. The next attempt sets the threshold above the no-load sense
    current at every corner and looks at the boost path's own poles.
 
+PSRR lost at 1.71 V and 85 C (open)
+   At the crossings of 1.71 V and 85 C the psrr row reads 14.1 dB (ff, low
+   passives) and 19.9 dB (ss, high passives) against 26, while ff_hot at
+   1.89 V reads 31.8 dB. Every device stays in saturation, but GATE carries
+   only about a tenth of the VIN ripple at 100 kHz, so the rejection rests on
+   the loop gain, which falls with the supply. The mend belongs to the
+   amplifier's output stage. ``make crossings`` at 377fe04, and an ngspice
+   run of that bench's deck at ss, 85 C (doc/crossings.rst).
+
 Replica ring and ladder
 -----------------------
 
@@ -345,6 +354,14 @@ Extracted core starts late in the whole chip (open)
 
 Benches and tools
 -----------------
+
+Free op after the power-up transient at ss, 1.71 V, 85 C (open)
+   The loop bench solves ``op`` again after its 150 us power-up transient. At
+   that crossing the solve landed on the core's zero-current state at three
+   of four loads, and the sign check's second ``op`` moved to another state
+   (loop_sign -96.7). The step bench had the same fault at ff_hot and now
+   starts its transient from the power-up state itself; the AC benches still
+   need a way to keep the transient's state. ``make crossings`` at 377fe04.
 
 Cold starts were not cold
    ngspice takes a source's DC value for a transient's operating point when it
