@@ -143,7 +143,6 @@ only about 0.1 us at the end of each run.
 | `girtrim/` | design equation, trim procedure and measurement code |
 | `signoff/` | the configurations (whole chip and drawn core), the locked limits and the pending list |
 | `doc/` | design review, design failures, replica characterisation and its table, the drawn core |
-| `layout/` | the Magic script of each drawn block and the script of its picture |
 | `tools/` | generators for the results and CPU tables, the trim constants (`girtrim/constants.py`), the output-range walk's sources and the LVS netlists |
 | `tests/faults/` | the planted faults, as patches |
 | `characterise/` | the configuration of the runs kept out of CI |
