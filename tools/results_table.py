@@ -42,6 +42,16 @@ def render(rows, run):
     return "\n".join(lines)
 
 
+def replace_block(readme, start, end, block):
+    """Put block in place of the part of readme from start to end; False if there is none."""
+    text = readme.read_text()
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        return False
+    readme.write_text(pattern.sub(lambda _: block, text))
+    return True
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=Path, help="spec/table.md of a signoff run")
@@ -50,12 +60,9 @@ def main():
     args = parser.parse_args()
 
     rows = parse_table(args.table.read_text())
-    text = args.readme.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
+    if not replace_block(args.readme, START, END, render(rows, args.run)):
         print(f"{args.readme} has no results block", file=sys.stderr)
         return 1
-    args.readme.write_text(pattern.sub(lambda _: render(rows, args.run), text))
     return 0
 
 
