@@ -297,17 +297,34 @@ Third metal joined to a MIM bottom plate
    metal under 1.34 um) at the joints. PG now leaves through the
    fourth-metal strip that the generator draws on each plate's right side.
 
-Extracted core starts late in the whole chip (open)
-   With the drawn core's extracted netlist in the whole chip (a layout key
-   for ptat_core and the 30 fF estimates on PG and PC taken out), the start-up
+Extracted core started late in the whole chip
+   With the drawn core's extracted netlist in the whole chip, the start-up
    bench at ss_cold took 73.8 us after a 1 us VIN ramp against 45.5 us on the
-   schematic, and on the 1 ms ramp the core only started as VIN reached
-   1.70 V, so the settling time could not be read. The core current, once
-   running, read 0.995 of V_T ln 8 / R_P. The block's own bench settles
-   because it loads PG and PC lightly. The cause (which extracted
-   capacitance holds the injectors or the forcing amplifier back) is not
-   found yet, so the whole chip still simulates the core's schematic.
-   Start-up bench, ss_cold, run on the merge of the drawn core.
+   schematic (runs core2/ext_ss_1u and core2/sch_ss_1u), and on the 1 ms ramp
+   the core only started as VIN reached 1.70 V. Nothing holds the latch node
+   RUN during the ramp, because EN rises with VIN, so RUN settles where its
+   capacitances put it. In the layout its second-metal tracks ran next to PC
+   and RUNB in both halves of the channel (19.8 and 21.3 fF), and with 21.7 fF
+   to VIN they lifted RUN to 0.69 V at the end of the ramp against 0.58 V on
+   the schematic. That is close to the trip point of the RUN inverter, so RUNB
+   sat at 0.72 V instead of VIN and the injectors ran with less gate drive.
+   Moving those three couplings to VSS in the extracted netlist alone brought
+   the core's start from 40 to 50 us back to 12 to 20 us after the ramp, which
+   confirmed the cause (run core2/probe_ext_a against core2/probe_ext).
+   RUN's tracks now sit between VSS and TAIL below the channel and between B
+   and A above it, which cut the coupling to PC to 1.7 fF and gave 51.1 us
+   (run core2/fix1_ss_1u). The latch capacitor also grew from 8 by 8 to 8 by
+   14 um in the schematic and the layout, so RUN ends the ramp at 0.48 V (run
+   core2/probe_fix1_cr14, a trial on the extracted netlist). With
+   both, the extracted core in the whole chip settles in 41.4 us at ss_cold,
+   27.1 us at tt and 17.8 us at ff_hot after the 1 us ramp (runs
+   core2/fix2_ss_1u, core2/fix2_tt_1u and core2/fix2_ff_1u). On the 1 ms ramp
+   it has settled before VIN reaches 90% at all three corners (runs
+   core2/fix2_ss_1m, core2/fix2_tt_1m and core2/fix2_ff_1m), with the mirrored
+   core current at 1.011 to 1.014 of V_T ln 8 / R_P over the six runs. These
+   figures are from the extracted core, the rest of the chip being schematic.
+   The 1 ms ramp was not probed node by node, so we only know that the same
+   fix mends it.
 
 Benches and tools
 -----------------

@@ -21,6 +21,11 @@ third metal. A net used in both halves crosses between its two tracks on a
 third-metal jumper at the left end, where the ports are labelled on their
 tracks in the schematic's order (VIN, VSS, EN, PG, PC).
 
+The start-up latch node RUN floats while VIN ramps, so its tracks are kept
+away from nets that follow VIN. Below the channel it runs between VSS and
+TAIL, above it between B and A, which are all near ground until the core
+starts.
+
 Below the channel, from the left, sit the start-up latch's MIM capacitor, the
 pnp array, R_P, the forcing amplifier's lvt pair, the core nfets and the
 start-up injectors, with the two 50 um compensation capacitors under the last
@@ -65,15 +70,16 @@ and PC with a copy of the core current into 1 V and the gates of the other
 copies, and reads the drop on R_P against V_T ln 8 between 130 and 150 us,
 which is the core current against V_T ln 8 / R_P.
 
-The figures below are from ``signoff run signoff/ptat_core.toml`` at commit
-5423aa8, on the extracted layout (capacitance only) where a row is concerned.
+The figures below are from ``signoff run signoff/ptat_core.toml`` (run
+core2/fix2_core_signoff), on the extracted layout (capacitance only) where a
+row is concerned.
 
 ======================  ===========================  ==========================
 Check                   Result                       Limit
 ======================  ===========================  ==========================
 DRC (KLayout and Magic) no violation                 none
 LVS                     45 devices and 5 ports match
-Extraction              1,474 fF of wiring
+Extraction              1,477 fF of wiring
 Core current, tt        1.0122                       0.97 to 1.03
 Core current, ss_cold   1.0116                       0.97 to 1.03
 Core current, ff_hot    1.0138                       0.97 to 1.03
@@ -81,11 +87,11 @@ Core current, ff_hot    1.0138                       0.97 to 1.03
 
 The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one Q2
 unit left out of the schematic (1:7) the row reads 0.947 at tt, so it catches
-a broken array. The whole run took 22 s of CPU and 10 s of wall time. Most of
-the wiring capacitance lies between the supplies and the compensation
-capacitors' plates: 468 fF from PG to VIN and 417 fF from VIN and PG to VSS.
+a broken array. Most of the wiring capacitance lies between the supplies and
+the compensation capacitors' plates: 467 fF from PG to VIN and 416 fF from VIN
+and PG to VSS.
 
-The whole-chip configuration does not use the drawn core yet. That takes the
-``layout`` key for ptat_core in ``signoff/girtrim.toml``, after which every
-row of the chip runs on the extracted core, and the wire estimates on PG and PC
-(30 fF each) leave ``spice/ldo.spice``. It stands in ``signoff/pending`` until then.
+The whole-chip configuration uses the drawn core through the ``layout`` key
+for ptat_core in ``signoff/girtrim.toml``, so every row of the chip runs on
+the extracted core, and ``spice/ldo.spice`` no longer carries wire estimates
+on PG and PC.

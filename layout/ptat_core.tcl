@@ -245,8 +245,8 @@ proc hang {name type x y args} {
 # Channel between the lower and upper devices: one second-metal track a net
 # in each half, and third-metal jumpers at the left end for nets in both
 
-set lower {VSS TAIL SK PD PG A B NB PC RUN RUNB ENB EN SI VIN}
-set upper {EN ENB SI RUNB RUN PC NB B A PG PD PCM DB DA VIN}
+set lower {VSS RUN TAIL SK PD PG A B NB PC RUNB ENB EN SI VIN}
+set upper {EN ENB SI RUNB PC NB B RUN A PG PD PCM DB DA VIN}
 set jumpers {VIN PG A B PD PC NB RUN RUNB ENB EN SI}
 set k 0
 foreach net $lower { set low($net) [expr {1.5 + 0.8 * $k}]; incr k }
@@ -326,7 +326,7 @@ set ytop [expr {-$inset}]
 # ---------------------------------------------------------------- lower half
 
 # RUN capacitor under the jumpers
-hang xcr sky130_fd_pr__cap_mim_m3_1 1.0 -1.0 w 8 l 8
+hang xcr sky130_fd_pr__cap_mim_m3_1 1.0 -1.0 w 8 l 14
 lassign $dev(xcr,box) a b c d
 set ymid [expr {($b + $d) / 2.0}]
 w m4 RUN [expr {$jump(RUN) - 0.3}] $ymid [expr {$jump(RUN) + 0.3}] $low(RUN)

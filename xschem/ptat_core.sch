@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 2420 -150 0 0 {name=l102 lab=VIN}
 T {injectors, L 20: under 0.6 uA each at ff, 1.89 V, -20 C; at L 8 they outran the released core there and RUN never rose} 2440 -114 0 0 0.2 0.2 {}
 T {We inject equally into both emitters and the tail bias, so the amplifier starts with the right sign and never slams the mirror off.} 2400 -560 0 0 0.2 0.2 {}
 T {CR holds RUN low on a fast VIN edge, so the injectors always fire.} 1900 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 600 0 0 {name=CR model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 600 0 0 {name=CR model=cap_mim_m3_1 W=8 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 570 0 0 {name=l103 lab=RUN}
 C {devices/lab_pin.sym} 1900 630 0 0 {name=l104 lab=VSS}
 T {EN low holds the core off} 2600 -420 0 0 0.2 0.2 {}
