@@ -325,6 +325,9 @@ Extracted core started late in the whole chip
    figures are from the extracted core, the rest of the chip being schematic.
    The 1 ms ramp was not probed node by node, so we only know that the same
    fix mends it.
+   At ss_cold the step bench reads 42.7 mV of undershoot and the loop bench
+   47.4 to 76.8 degrees of phase margin and a gain of 3.04 (runs
+   core2/fix2_step_ss and core2/fix2_loop_ss).
 
 Benches and tools
 -----------------
