@@ -370,7 +370,9 @@ Extracted core started late in the whole chip
    fix mends it.
    At ss_cold the step bench reads 42.7 mV of undershoot and the loop bench
    47.4 to 76.8 degrees of phase margin and a gain of 3.04 (runs
-   core2/fix2_step_ss and core2/fix2_loop_ss).
+   core2/fix2_step_ss and core2/fix2_loop_ss). The chip's configuration
+   still simulates the core's schematic (with the larger latch capacitor),
+   because the stability bench's probe of the core loop exists only there.
 
 Benches and tools
 -----------------

@@ -91,7 +91,11 @@ a broken array. Most of the wiring capacitance lies between the supplies and
 the compensation capacitors' plates: 467 fF from PG to VIN and 416 fF from VIN
 and PG to VSS.
 
-The whole-chip configuration uses the drawn core through the ``layout`` key
-for ptat_core in ``signoff/girtrim.toml``, so every row of the chip runs on
-the extracted core, and ``spice/ldo.spice`` no longer carries wire estimates
-on PG and PC.
+The whole-chip configuration still simulates the core's schematic. The
+stability bench probes the core's forcing loop at a 0 V source (Vloop) between
+the amplifier's output and PG, which the layout draws as one wire, so the LVS
+netlist (``tools/lvs_netlist.py``) drops it and the extracted core has no probe
+to drive. The chip runs on the extracted core only once that loop has another
+way to be probed. Runs of the start-up, step and loop benches with the
+extracted core in the chip are in the design failures, under "Extracted core
+started late in the whole chip".

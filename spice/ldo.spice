@@ -12,6 +12,8 @@ xamp VIN VSS VSET FB GATE VOUT IBP_AMP IBN_AMP ISENSE error_amp
 xpass VIN VSS EN_REG GATE VOUT ISENSE pass_device
 
 * wire estimates
+cw_pg PG VSS 30f
+cw_pc PC VSS 30f
 cw_gate GATE VSS 100f
 cw_isense ISENSE VSS 20f
 cw_bias IBP_AMP VSS 20f
