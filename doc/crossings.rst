@@ -24,23 +24,32 @@ benches there include the top of the band (slope 15 in both polarities, VOUT
 Results
 -------
 
-Schematic, ``make -k -j4 crossings`` at commit 377fe04 on 2026-12-23 (the
-startup, iq, loop, psrr and step benches as they are in that commit). Each
-figure is the worst over the bench's own cases.
+Schematic, ``make -k -j6 crossings`` at a536db5 on 2026-12-23, with the
+stability and filter benches in the crossing list. Each figure is the worst
+over the bench's own cases (for the filter, the lowest corner over -20, 27
+and 85 C).
 
 ============= ============= =========== =========== ============ ============
 Row           ss_cold_typrc ff_hot_low  ss_hot_low  ss_low_rc    ff_high_rc
 ============= ============= =========== =========== ============ ============
-ptat_startup  46.7 us       26.7 us     35.3 us     34.4 us      28.6 us
-core_start    1.011         1.014       1.013       1.013        1.012
+ptat_startup  46.7 us       26.8 us     35.3 us     34.5 us      28.6 us
+core_start    1.012         1.014       1.014       1.013        1.012
 iq            84.7 uA       110.6 uA    82.8 uA     104.8 uA     79.0 uA
 phase_margin  50.4 deg      58.2 deg    no figure   55.6 deg     50.8 deg
-loop_sign     3.04          3.03        -96.7       3.04         3.04
-psrr          39.4 dB       **14.1 dB** **19.9 dB** 44.4 dB      42.0 dB
-undershoot    38.1 mV       38.7 mV     49.1 mV     35.6 mV      41.4 mV
+loop_sign     3.04          3.03        3.03        3.04         3.04
+psrr          39.3 dB       **13.8 dB** no figure   44.3 dB      42.0 dB
+undershoot    38.1 mV       38.7 mV     no figure   35.5 mV      41.4 mV
+aux_loops_pm  56.0 deg      51.9 deg    47.0 deg    57.2 deg     56.0 deg
+filter_corner 1.03 Hz       1.42 Hz     0.83 Hz     1.32 Hz      0.90 Hz
 ============= ============= =========== =========== ============ ============
 
-Two crossings miss a row, and both stay open in ``signoff/pending``.
+An earlier run at 377fe04, before the stability and filter benches and the
+step bench's start from its power-up transient, read the same figures within
+0.3 dB, 0.1 us and 0.1 mV where both have one, and at ss_hot_low it read
+19.9 dB of PSRR and 49.1 mV of undershoot.
+
+Two crossings miss a row or give no figure, and both stay open in
+``signoff/pending``.
 
 PSRR at 1.71 V and 85 C
    The psrr row reads 14.1 dB at ff_hot_low and 19.9 dB at ss_hot_low
@@ -60,13 +69,14 @@ PSRR at 1.71 V and 85 C
    VIN-referenced load, and this does not happen, so the amplifier's output
    stage is where the mend belongs.
 
-Loop bench at ss_hot_low
-   The loop bench takes its operating point from ``op`` after a 150 us
-   power-up transient. At ss_hot_low that ``op`` found the core's
-   zero-current state at 0, 0.1 and 3 mA (the state check refused those
-   figures), and at 1 mA the second ``op`` of the sign check moved to another
-   state, so loop_sign read -96.7. The start-up bench at the same crossing
-   starts the core in 35.3 us, so the core itself starts; the fault is that a
-   free ``op`` can leave the transient's state. The benches that take their
-   operating point this way need the transient's end state kept, not solved
-   again.
+Core dead after the benches' power-up at ss_hot_low
+   The loop, psrr and step benches take their state from a 150 us power-up
+   transient (ngspice's ``optran``). At ss_hot_low the core came out of it
+   with no current in the loop bench at 0, 0.1 and 3 mA and, in the later
+   run, in the psrr and step benches too (the state checks refused those
+   figures). In the earlier run the sign check's second ``op`` moved to
+   another state and loop_sign read -96.7. The start-up bench at the same crossing
+   starts the core in 35.3 us from a real 1 us VIN ramp, so the core itself
+   starts. The benches need a power-up that the core survives at this
+   crossing, such as the start-up bench's real ramp, and the transient's end
+   state kept rather than solved again.
