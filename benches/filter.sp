@@ -46,5 +46,6 @@ print vrp vpt ru open vin > $inputdir/state.txt
 
 ac dec 20 0.01 1k
 wrdata $inputdir/filter.txt v(vfilt) v(vptat)
+rusage all
 .endc
 .end

@@ -33,5 +33,6 @@ foreach case 1 2
   print lev slp neg vout vrp vpt ru > $inputdir/state_{$tag}.txt
   wrdata $inputdir/iq_{$tag}.txt i(vvin)
 end
+rusage all
 .endc
 .end

@@ -83,5 +83,6 @@ foreach case 1 2
   wrdata $inputdir/loopi_{$tag}.txt i(vprobe)
   alter iinj acmag = 0
 end
+rusage all
 .endc
 .end

@@ -40,5 +40,6 @@ let ru = -1/i(vru)
 print lev slp neg vout vrp vpt ru > $inputdir/state_neg.txt
 noise v(vout) vvin dec 20 10 100k
 wrdata $inputdir/noise_neg.txt noise3.onoise_spectrum
+rusage all
 .endc
 .end

@@ -47,5 +47,6 @@ foreach case 1 2 3 4
   ac dec 20 1k 10meg
   wrdata $inputdir/psrr_{$tag}.txt v(vout) v(vin)
 end
+rusage all
 .endc
 .end

@@ -95,5 +95,6 @@ foreach case 1 2
     end
   end
 end
+rusage all
 .endc
 .end

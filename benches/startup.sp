@@ -22,5 +22,6 @@ let vrp = vrp[last]
 let vpt = vpt[last]
 let ru = -1/i(vru)[last]
 print lev slp neg vout vrp vpt ru > $inputdir/state_end.txt
+rusage all
 .endc
 .end

@@ -48,5 +48,6 @@ foreach case 1 2 3 4
   let ru = -1/i(vru)[0]
   print lev slp neg vout vrp vpt ru > $inputdir/state_{$tag}.txt
 end
+rusage all
 .endc
 .end

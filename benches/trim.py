@@ -24,6 +24,13 @@ RING_ON = TREP + 1e-9
 STEP = 50e-12
 
 
+# Where Newton, gmin and source stepping all fail, ngspice falls back to a
+# transient of 10 us, which left the core's copy in VPTAT 8% low at ss_cold and
+# 27 C. The fallback runs long enough for the chip to settle (150 us, as the
+# loop bench's power-up), and costs nothing when the first three succeed.
+OP_FALLBACK = "optran 1 1 1 100n 150u 0"
+
+
 def ring_frequency(where, temp_c, codes, tag):
     name = f"trim_{tag}_{temp_c:+.0f}".replace("+", "p").replace("-", "m")
     folder = where["dir"] / name
@@ -36,6 +43,7 @@ def ring_frequency(where, temp_c, codes, tag):
         start = RING_ON + settle
         stop = start + figures.RING_WINDOW_MARGIN * (figures.RING_PERIODS + 1) / alone.frequency
         control = "\n".join([
+            OP_FALLBACK,
             f"tran {STEP:g} {stop:.4g}",
             "rusage all",
             f"wrdata {folder}/{run}.txt {spice.RING_WAVES}",
