@@ -377,6 +377,15 @@ Extracted core started late in the whole chip
 Benches and tools
 -----------------
 
+Trim check from a half-settled operating point
+   In a clean-clone CI run at 2a2ebb6 the trim bench read freq_track 6.16% at
+   ss_cold, because its 27 C check ran 6% fast. Newton, gmin and source
+   stepping had all failed for that run, and ngspice fell back to its
+   default 10 us transient, which left VPTAT 8% low and VOUT 21 mV high (the
+   state check allows 20% and 25 mV). The trim runs now set that fallback to
+   150 us, as the loop bench's power-up, and the same bench then read 0.52%
+   at ss_cold, with VPTAT at 1.002 V in the 27 C check.
+
 Free op after the power-up transient at ss, 1.71 V, 85 C (open)
    The loop bench solves ``op`` again after its 150 us power-up transient. At
    that crossing the solve landed on the core's zero-current state at three
