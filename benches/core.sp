@@ -29,14 +29,15 @@ option method=gear
 save v(xcore.b) v(xcore.e2) v(xcore.pg) v(tc) i(vcopy) i(vrp) i(vsup)
 tran 0.1u 150u
 
-* ratio of the drop on R_P to V_T ln 8 once settled
+* the mirrored copy against V_T ln 8 / R_P once settled; the start-up injectors
+* also feed R_P, so the drop on R_P alone would pass a core held by them
 let vt = 1.380649e-23*(v(tc)[0] + 273.15)/1.602176634e-19
 let vrp_drop = v(xcore.b) - v(xcore.e2)
 meas tran drop_v avg vrp_drop from=130u to=150u
 meas tran icopy avg i(vcopy) from=130u to=150u
 meas tran isup avg i(vsup) from=130u to=150u
-let core_ratio = drop_v/(vt*ln(8))
 let rp_kohm = 0.055/(-i(vrp)[0])/1e3
+let core_ratio = icopy*rp_kohm*1e3/(vt*ln(8))
 let icore_ua = drop_v/(rp_kohm*1e3)*1e6
 let icopy_ua = icopy*1e6
 let isupply_ua = -isup*1e6

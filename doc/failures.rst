@@ -377,6 +377,23 @@ Extracted core started late in the whole chip
 Benches and tools
 -----------------
 
+Output-range walk read holds that had not settled
+   The walk was driven by behavioural sources whose values jumped at each
+   hold, and its 3 mA load switched in one step. The timestep collapsed at
+   every jump, 144,000 Newton iterations a run, and some holds were read
+   before VOUT had settled. The steps read 13.95 to 14.60 mV at tt against
+   the 14.29 mV that one level code gives, and level 0 at slope 0 read
+   0.374 V against 0.514 V. PWL sources with 20 ns code edges and 1 us load
+   edges (tools/vspan_codes.py) need 60,000 iterations and read 14.24 to
+   14.29 mV at tt. Holds of 4 us in place of 8 left the level-0 and 3 mA
+   holds up to 10 mV and 1 mV short, so the holds stay at 8 us.
+
+Drawn core's row read the drop on R_P
+   The drawn core's own bench first read the drop on R_P against V_T ln 8.
+   The start-up injectors also feed R_P, so a core held by them would have
+   passed. The row now reads the mirrored copy's current, which gave 1.012 to
+   1.014 at the three corners on the extracted layout.
+
 Trim check from a half-settled operating point
    In a clean-clone CI run at 2a2ebb6 the trim bench read freq_track 6.16% at
    ss_cold, because its 27 C check ran 6% fast. Newton, gmin and source

@@ -67,12 +67,15 @@ Sign-off
 ``signoff/ptat_core.toml`` holds the three locked corners and one row on the
 block alone. ``benches/core.sp`` ramps VIN in 1 us through 10 ohm, loads PG
 and PC with a copy of the core current into 1 V and the gates of the other
-copies, and reads the drop on R_P against V_T ln 8 between 130 and 150 us,
-which is the core current against V_T ln 8 / R_P.
+copies, and reads the copy's current between 130 and 150 us against
+V_T ln 8 / R_P. The copy is read rather than the drop on R_P, because the
+start-up injectors also feed R_P.
 
 The figures below are from ``signoff run signoff/ptat_core.toml`` (run
-core2/fix2_core_signoff), on the extracted layout (capacitance only) where a
-row is concerned.
+core2/fix2_core_signoff, for the checks) and from the same command after the
+row moved to the copy (on 2026-12-23, the commit after 62e3ef6, for the core
+current), on the extracted layout (capacitance only) where a row is
+concerned.
 
 ======================  ===========================  ==========================
 Check                   Result                       Limit
@@ -81,13 +84,14 @@ DRC (KLayout and Magic) no violation                 none
 LVS                     45 devices and 5 ports match
 Extraction              1,477 fF of wiring
 Core current, tt        1.0122                       0.97 to 1.03
-Core current, ss_cold   1.0116                       0.97 to 1.03
-Core current, ff_hot    1.0138                       0.97 to 1.03
+Core current, ss_cold   1.0144                       0.97 to 1.03
+Core current, ff_hot    1.0118                       0.97 to 1.03
 ======================  ===========================  ==========================
 
-The schematic gives 1.0124, 1.0119 and 1.0139 at the same corners. With one Q2
-unit left out of the schematic (1:7) the row reads 0.947 at tt, so it catches
-a broken array. Most of the wiring capacitance lies between the supplies and
+With the row read from the drop on R_P, the schematic gave 1.0124, 1.0119
+and 1.0139 at the same corners, and with one Q2 unit left out of the schematic
+(1:7) it read 0.947 at tt, so the row catches a broken array. Those two runs
+were not repeated with the copy. Most of the wiring capacitance lies between the supplies and
 the compensation capacitors' plates: 467 fF from PG to VIN and 416 fF from VIN
 and PG to VSS.
 
