@@ -35,18 +35,9 @@ def one_run(where, temp_c, tag, codes, settle):
     start = RING_ON + settle
     stop = start + figures.RING_WINDOW_MARGIN * (figures.RING_PERIODS + 1) / alone.frequency
     run = f"{name}_s{settle * 1e9:.0f}"
-    control = "\n".join([
-        f"tran 100n {stop:.6g}",
-        "rusage all",
-        f"wrdata {folder}/{run}.txt {spice.RING_WAVES}",
-        spice.state_lines(codes, f"{folder}/{run}_state.txt"),
-    ])
-    body = spice.stand_in(alone, vring, where["vdd"]) + "\n" + spice.chip(codes, ramp=1, trep=RING_START,
-                                                                            control=control)
-    spice.run(spice.deck(f"girtrim cold start, {tag}, {temp_c:g} C", body, where, temp_c, {}), run, folder)
-
-    time, frep, vout, state_waves = spice.ring_waves(folder / f"{run}.txt")
-    state = spice.values(folder / f"{run}_state.txt")
+    time, frep, vout, state_waves, state = spice.ring_run(
+        where, temp_c, codes, folder, run, f"girtrim cold start, {tag}, {temp_c:g} C", alone, vring,
+        f"tran 100n {stop:.6g}", ramp=1, trep=RING_START)
     before = np.interp(RING_START - 1e-6, time, vout)
     try:
         read = figures.ring_read(time, frep, vout, where["vdd"] / 2, start)

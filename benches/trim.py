@@ -42,21 +42,12 @@ def ring_frequency(where, temp_c, codes, tag):
         run = f"{name}_s{settle * 1e9:.0f}"
         start = RING_ON + settle
         stop = start + figures.RING_WINDOW_MARGIN * (figures.RING_PERIODS + 1) / alone.frequency
-        control = "\n".join([
-            OP_FALLBACK,
-            f"tran {STEP:g} {stop:.4g}",
-            "rusage all",
-            f"wrdata {folder}/{run}.txt {spice.RING_WAVES}",
-            spice.state_lines(codes, f"{folder}/{run}_state.txt"),
-        ])
-        body = spice.stand_in(alone, vring, where["vdd"]) + "\n" + spice.chip(codes, ramp=0, trep=TREP,
-                                                                                control=control)
-        spice.run(spice.deck(f"girtrim ring, {tag}, {temp_c:g} C", body, where, temp_c, {}), run, folder)
-
-        time, frep, vout, state_waves = spice.ring_waves(folder / f"{run}.txt")
+        time, frep, vout, state_waves, state = spice.ring_run(
+            where, temp_c, codes, folder, run, f"girtrim ring, {tag}, {temp_c:g} C", alone, vring,
+            f"tran {STEP:g} {stop:.4g}", ramp=0, trep=TREP, before=[OP_FALLBACK])
         read = figures.ring_read(time, frep, vout, where["vdd"] / 2, start)
         print(f"trim: {run}: {read.describe()}", file=sys.stderr)
-        state = figures.window_state(spice.values(folder / f"{run}_state.txt"), time, state_waves, read)
+        state = figures.window_state(state, time, state_waves, read)
         problems = figures.check_state(state, temp_c)
         if problems:
             raise MeasurementError(f"{run}: " + "; ".join(problems))

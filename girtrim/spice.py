@@ -173,3 +173,18 @@ def ring_waves(path):
     """FREP, VOUT and the core's state records from a wrdata of RING_WAVES."""
     time, (frep, vout, base, emitter, vptat) = waves(path, 5)
     return time, frep, vout, {"vout": vout, "vrp": base - emitter, "vpt": vptat}
+
+
+def ring_run(where, temp_c, codes, folder, name, title, alone, vring, tran, ramp, trep, before=()):
+    """One whole-chip run that ends with the ring running, its stand-in ahead of it.
+
+    Returns time, FREP, VOUT, the state's waves and the state record at the end.
+    """
+    folder = Path(folder)
+    control = "\n".join([*before, tran, "rusage all",
+                          f"wrdata {folder}/{name}.txt {RING_WAVES}",
+                          state_lines(codes, f"{folder}/{name}_state.txt")])
+    body = stand_in(alone, vring, where["vdd"]) + "\n" + chip(codes, ramp=ramp, trep=trep, control=control)
+    run(deck(title, body, where, temp_c, {}), name, folder)
+    time, frep, vout, state_waves = ring_waves(folder / f"{name}.txt")
+    return time, frep, vout, state_waves, values(folder / f"{name}_state.txt")
