@@ -98,7 +98,9 @@ CI time: `bash .ci/run` on a clean clone of 4683cd6 took 1608 s (26.8 min)
 of wall time on this 8-core machine, within the aim of 30 minutes, and
 11289 s of user and 99 s of system CPU (189.8 CPU-minutes). That is above the
 180 CPU-minutes that the project allows a CI run, so that it fits a 2-core
-machine with room to spare. The ngspice seconds above are each run's own
+machine with room to spare. A later run on a clean clone of 8b47cbb, with the
+same figures and `make typical` running beside it on another clone, took
+1875 s and 12855 s user + 94 s system CPU (215.8 CPU-minutes). The ngspice seconds above are each run's own
 elapsed time with eight runs side by side, so they read higher than its CPU.
 The output-range bench, with its ten mismatch samples at tt, is the largest
 share.
