@@ -388,6 +388,23 @@ Output-range walk read holds that had not settled
    14.29 mV at tt. Holds of 4 us in place of 8 left the level-0 and 3 mA
    holds up to 10 mV and 1 mV short, so the holds stay at 8 us.
 
+Whole-chip runs slow from their device count
+   A clean-clone CI run took 190 CPU-minutes against the 180 that a 2-core
+   machine allows, most of it in BSIM4 evaluation. Parallel units were
+   drawn as one instance each (48 filter replica units, 50 pass device
+   fingers, the converters' 12 gate capacitors and others), and the tap
+   selector carried a pfet beside every nfet switch, although the taps sit
+   at 0.17 to 0.47 V where those pfets are off. The selector is now nfets
+   alone, and each group of units that shares all four terminals is one
+   instance with mult, which the kit's mismatch model scales as the same
+   number of units. The whole chip went from 752 to 451 MOS instances. The
+   output-range walk at tt took 113 s for 63,400 iterations, against 212 s
+   for 60,900 with the selector change alone, with the same figures (VOUT
+   low 1.1871 V, high 1.4086 V, steps 14.25 to 14.28 mV). The start-up
+   bench at ss_cold read the same 37.5 us in 53 s. Schematic, vspan,
+   startup, stability and iq benches, run folders lead/vspan_tap,
+   lead/vspan_merge and lead/startup_merge.
+
 Drawn core's row read the drop on R_P
    The drawn core's own bench first read the drop on R_P against V_T ln 8.
    The start-up injectors also feed R_P, so a core held by them would have

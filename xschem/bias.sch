@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 580 50 0 0 {name=l34 lab=NG}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l36 lab=VSS}
 T {weak inversion, 0.55 uA} 640 86 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 50 0 0 {name=MNO[3:0] W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 50 0 0 {name=MNO W=4 L=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 20 0 0 {name=l37 lab=IBP_AMP}
 C {devices/lab_pin.sym} 830 50 0 0 {name=l38 lab=NG}
 C {devices/lab_pin.sym} 870 80 0 0 {name=l39 lab=VSS}

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l9 lab=PG}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l10 lab=VIN}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l11 lab=VIN}
 T {feeds the sink mirror} 40 -264 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNF[3:0] W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNF W=1 L=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l12 lab=NGF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l13 lab=NGF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l14 lab=VSS}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 520 0 0 0 {name=l23 lab=VSS}
 T {stack of 20, replica sink at 1/50 unit} 540 36 0 0 0.2 0.2 {}
 T {MOS resistor: one unit against a replica of 48 parallel units} 700 -420 0 0 0.2 0.2 {}
 T {A series chain of weak-inversion units collapses under gmin stepping and does not recover, so we use one unit and set its conductance with the replica current.} 700 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MR[47:0] W=0.6 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MR W=0.6 L=20 nf=1 mult=48 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l24 lab=VGR}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l25 lab=VGR}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l26 lab=VPTAT}

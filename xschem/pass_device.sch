@@ -11,11 +11,11 @@ C {devices/iopin.sym} -200 -240 0 0 {name=io2 lab=EN}
 C {devices/iopin.sym} -200 -210 0 0 {name=io3 lab=GATE}
 C {devices/iopin.sym} -200 -180 0 0 {name=io4 lab=VOUT}
 C {devices/iopin.sym} -200 -150 0 0 {name=io5 lab=ISENSE}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1[49:0]
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
 L=0.5
 W=20
 nf=4
-mult=1
+mult=50
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=VOUT}

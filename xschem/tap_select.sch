@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tap selector, six levels of transmission gates with LEVEL[0] nearest the taps} -200 -500 0 0 0.3 0.3 {}
+T {Tap selector, six levels of nfet switches with LEVEL[0] nearest the taps} -200 -500 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -420 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -200 -390 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 -360 0 0 {name=p3 lab=T[63:0]}
@@ -34,16 +34,6 @@ C {devices/lab_pin.sym} 340 -110 0 0 {name=p18 lab=STAGE1[31:0]}
 C {devices/lab_pin.sym} 300 -80 0 0 {name=p19 lab=LEVELB[0]}
 C {devices/lab_pin.sym} 340 -50 0 0 {name=p20 lab=T[62:0:2]}
 C {devices/lab_pin.sym} 340 -80 0 0 {name=p21 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=MPO0[31:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -150 0 0 {name=p22 lab=STAGE1[31:0]}
-C {devices/lab_pin.sym} 180 -180 0 0 {name=p23 lab=LEVELB[0]}
-C {devices/lab_pin.sym} 220 -210 0 0 {name=p24 lab=T[63:0:2]}
-C {devices/lab_pin.sym} 220 -180 0 0 {name=p25 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -180 0 0 {name=MPE0[31:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -150 0 0 {name=p26 lab=STAGE1[31:0]}
-C {devices/lab_pin.sym} 300 -180 0 0 {name=p27 lab=LEVEL[0]}
-C {devices/lab_pin.sym} 340 -210 0 0 {name=p28 lab=T[62:0:2]}
-C {devices/lab_pin.sym} 340 -180 0 0 {name=p29 lab=VIN}
 
 T {level 1, LEVEL[1]} 450 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MNO1[15:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -56,16 +46,6 @@ C {devices/lab_pin.sym} 640 -110 0 0 {name=p34 lab=STAGE2[15:0]}
 C {devices/lab_pin.sym} 600 -80 0 0 {name=p35 lab=LEVELB[1]}
 C {devices/lab_pin.sym} 640 -50 0 0 {name=p36 lab=STAGE1[30:0:2]}
 C {devices/lab_pin.sym} 640 -80 0 0 {name=p37 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=MPO1[15:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -150 0 0 {name=p38 lab=STAGE2[15:0]}
-C {devices/lab_pin.sym} 480 -180 0 0 {name=p39 lab=LEVELB[1]}
-C {devices/lab_pin.sym} 520 -210 0 0 {name=p40 lab=STAGE1[31:0:2]}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=p41 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -180 0 0 {name=MPE1[15:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -150 0 0 {name=p42 lab=STAGE2[15:0]}
-C {devices/lab_pin.sym} 600 -180 0 0 {name=p43 lab=LEVEL[1]}
-C {devices/lab_pin.sym} 640 -210 0 0 {name=p44 lab=STAGE1[30:0:2]}
-C {devices/lab_pin.sym} 640 -180 0 0 {name=p45 lab=VIN}
 
 T {level 2, LEVEL[2]} 750 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MNO2[7:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -78,16 +58,6 @@ C {devices/lab_pin.sym} 940 -110 0 0 {name=p50 lab=STAGE3[7:0]}
 C {devices/lab_pin.sym} 900 -80 0 0 {name=p51 lab=LEVELB[2]}
 C {devices/lab_pin.sym} 940 -50 0 0 {name=p52 lab=STAGE2[14:0:2]}
 C {devices/lab_pin.sym} 940 -80 0 0 {name=p53 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=MPO2[7:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -150 0 0 {name=p54 lab=STAGE3[7:0]}
-C {devices/lab_pin.sym} 780 -180 0 0 {name=p55 lab=LEVELB[2]}
-C {devices/lab_pin.sym} 820 -210 0 0 {name=p56 lab=STAGE2[15:0:2]}
-C {devices/lab_pin.sym} 820 -180 0 0 {name=p57 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -180 0 0 {name=MPE2[7:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 940 -150 0 0 {name=p58 lab=STAGE3[7:0]}
-C {devices/lab_pin.sym} 900 -180 0 0 {name=p59 lab=LEVEL[2]}
-C {devices/lab_pin.sym} 940 -210 0 0 {name=p60 lab=STAGE2[14:0:2]}
-C {devices/lab_pin.sym} 940 -180 0 0 {name=p61 lab=VIN}
 
 T {level 3, LEVEL[3]} 1050 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -80 0 0 {name=MNO3[3:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -100,16 +70,6 @@ C {devices/lab_pin.sym} 1240 -110 0 0 {name=p66 lab=STAGE4[3:0]}
 C {devices/lab_pin.sym} 1200 -80 0 0 {name=p67 lab=LEVELB[3]}
 C {devices/lab_pin.sym} 1240 -50 0 0 {name=p68 lab=STAGE3[6:0:2]}
 C {devices/lab_pin.sym} 1240 -80 0 0 {name=p69 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=MPO3[3:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -150 0 0 {name=p70 lab=STAGE4[3:0]}
-C {devices/lab_pin.sym} 1080 -180 0 0 {name=p71 lab=LEVELB[3]}
-C {devices/lab_pin.sym} 1120 -210 0 0 {name=p72 lab=STAGE3[7:0:2]}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=p73 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -180 0 0 {name=MPE3[3:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -150 0 0 {name=p74 lab=STAGE4[3:0]}
-C {devices/lab_pin.sym} 1200 -180 0 0 {name=p75 lab=LEVEL[3]}
-C {devices/lab_pin.sym} 1240 -210 0 0 {name=p76 lab=STAGE3[6:0:2]}
-C {devices/lab_pin.sym} 1240 -180 0 0 {name=p77 lab=VIN}
 
 T {level 4, LEVEL[4]} 1350 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -80 0 0 {name=MNO4[1:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -122,16 +82,6 @@ C {devices/lab_pin.sym} 1540 -110 0 0 {name=p82 lab=STAGE5[1:0]}
 C {devices/lab_pin.sym} 1500 -80 0 0 {name=p83 lab=LEVELB[4]}
 C {devices/lab_pin.sym} 1540 -50 0 0 {name=p84 lab=STAGE4[2:0:2]}
 C {devices/lab_pin.sym} 1540 -80 0 0 {name=p85 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -180 0 0 {name=MPO4[1:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -150 0 0 {name=p86 lab=STAGE5[1:0]}
-C {devices/lab_pin.sym} 1380 -180 0 0 {name=p87 lab=LEVELB[4]}
-C {devices/lab_pin.sym} 1420 -210 0 0 {name=p88 lab=STAGE4[3:0:2]}
-C {devices/lab_pin.sym} 1420 -180 0 0 {name=p89 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -180 0 0 {name=MPE4[1:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1540 -150 0 0 {name=p90 lab=STAGE5[1:0]}
-C {devices/lab_pin.sym} 1500 -180 0 0 {name=p91 lab=LEVEL[4]}
-C {devices/lab_pin.sym} 1540 -210 0 0 {name=p92 lab=STAGE4[2:0:2]}
-C {devices/lab_pin.sym} 1540 -180 0 0 {name=p93 lab=VIN}
 
 T {level 5, LEVEL[5]} 1650 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -80 0 0 {name=MNO5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -144,16 +94,6 @@ C {devices/lab_pin.sym} 1840 -110 0 0 {name=p98 lab=VSET}
 C {devices/lab_pin.sym} 1800 -80 0 0 {name=p99 lab=LEVELB[5]}
 C {devices/lab_pin.sym} 1840 -50 0 0 {name=p100 lab=STAGE5[0]}
 C {devices/lab_pin.sym} 1840 -80 0 0 {name=p101 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -180 0 0 {name=MPO5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -150 0 0 {name=p102 lab=VSET}
-C {devices/lab_pin.sym} 1680 -180 0 0 {name=p103 lab=LEVELB[5]}
-C {devices/lab_pin.sym} 1720 -210 0 0 {name=p104 lab=STAGE5[1]}
-C {devices/lab_pin.sym} 1720 -180 0 0 {name=p105 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -180 0 0 {name=MPE5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 -150 0 0 {name=p106 lab=VSET}
-C {devices/lab_pin.sym} 1800 -180 0 0 {name=p107 lab=LEVEL[5]}
-C {devices/lab_pin.sym} 1840 -210 0 0 {name=p108 lab=STAGE5[0]}
-C {devices/lab_pin.sym} 1840 -180 0 0 {name=p109 lab=VIN}
 
-T {1 um nfets carry the taps (0.17 to 0.47 V), and the pfets, nearly off there, stay minimum} 200 0 0 0 0.15 0.15 {}
+T {nfets alone pass the taps (0.17 to 0.47 V), where a pfet would be off and only add leakage} 200 0 0 0 0.15 0.15 {}
 T {small, the code is static} -100 -20 0 0 0.15 0.15 {}

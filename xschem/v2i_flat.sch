@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=p27 lab=IB}
 C {devices/lab_pin.sym} 220 230 0 0 {name=p28 lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 0 {name=p29 lab=VSS}
 T {3 DAC units in parallel, 2.25 uA at 27 C; lvt because a long pfet_01v8 needs 1.4 V of Vsg} 460 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M0[2:0] W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M0 W=6 L=12 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=p30 lab=Y0}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=p31 lab=PGF}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=p32 lab=VIN}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 500 130 0 0 {name=p35 lab=NF[70:0],VSS}
 C {devices/lab_pin.sym} 480 100 0 0 {name=p36 lab=VSS}
 T {dominant pole on PGF, and PGF follows VIN} 660 -300 0 0 0.2 0.2 {}
 T {12 units: with 6 the loop had 43 to 48 degrees, the poles at X and the mirror sitting near its crossing} 740 -164 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MC[11:0] W=25 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MC W=25 L=20 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -170 0 0 {name=p37 lab=VIN}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=p38 lab=PGF}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=p39 lab=VIN}
