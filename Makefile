@@ -37,11 +37,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ptat_core
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-layout: $(LAYOUTS) $(patsubst %,build/lvs/%.spice,$(DRAWN))
-
-# the netlist that LVS compares, with each loop-break probe drawn as a wire
-build/lvs/%.spice: build/netlist/%.spice tools/lvs_netlist.py $(VENV)
-	$(PYTHON) tools/lvs_netlist.py $< $@
+layout: netlists $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)

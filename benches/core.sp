@@ -5,7 +5,7 @@ vsup sup 0 pwl(0 0 1u {vdd})
 rsup sup vin 10
 ren sup en 10k
 
-xcore vin 0 en pg pc ptat_core
+xcore vin 0 en pg pc pg ptat_core
 
 * next stages: one copy of the core current into 1 V, and the gates of the bias copies
 xmp d pg vin vin sky130_fd_pr__pfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

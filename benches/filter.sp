@@ -8,7 +8,7 @@
 * seed the mirror gates near their running values, away from the core's zero-current state
 .nodeset v(pg)={vdd-1.1} v(pc)={vdd-1.35}
 
-xcore vin 0 en_reg pg pc ptat_core
+xcore vin 0 en_reg pg pc pg ptat_core
 xbias vin 0 pg pc ibp_amp ibn_amp ib_v2i ib_v2if bias
 xvptat vin 0 pg pc vptat vptat
 xfilter vin 0 en_reg pg pc vptat vfilt filter

@@ -7,7 +7,7 @@
 .include benches/codes.spice
 
 * the ldo level, opened at the pass device's drain
-xcore vin 0 en_reg pg pc ptat_core
+xcore vin 0 en_reg pg pc pg ptat_core
 xbias vin 0 pg pc ibp_amp ibn_amp ib_v2i ib_v2if bias
 xslope vin 0 en_reg pg pc vflat ib_v2i ib_v2if pgv pcv pgf pcf slope
 xset vin 0 vref vout fb vset_tap vflat l5 l4 l3 l2 l1 l0 s3 s2 s1 s0 sneg pgv pcv pgf pcf setpoint

@@ -7,8 +7,8 @@
 * left the core dead at tt.
 rload vout 0 1.3k
 
-* current injection at the driven side of each cell's Vloop
-iinj_core 0 xdut.xldo.xcore.amp_out dc 0 ac 0
+* current injection at the driven side of each loop break
+iinj_core 0 xdut.xldo.core_out dc 0 ac 0
 iinj_v2i 0 xdut.xldo.xslope.xv2i.x dc 0 ac 0
 iinj_v2i_flat 0 xdut.xldo.xslope.xv2if.x dc 0 ac 0
 iinj_dac 0 xdut.xldo.xset.xdac.rd dc 0 ac 0
@@ -41,8 +41,8 @@ foreach case 1 2
   foreach index 1 2 3 4
     if $index = 1
       set loop = core
-      set probe = v.xdut.xldo.xcore.vloop
-      set driven = xdut.xldo.xcore.amp_out
+      set probe = v.xdut.xldo.vloop_core
+      set driven = xdut.xldo.core_out
       set return = xdut.xldo.pg
     end
     if $index = 2

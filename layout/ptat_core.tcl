@@ -245,9 +245,9 @@ proc hang {name type x y args} {
 # Channel between the lower and upper devices: one second-metal track a net
 # in each half, and third-metal jumpers at the left end for nets in both
 
-set lower {VSS RUN TAIL SK PD PG A B NB PC RUNB ENB EN SI VIN}
-set upper {EN ENB SI RUNB PC NB B RUN A PG PD PCM DB DA VIN}
-set jumpers {VIN PG A B PD PC NB RUN RUNB ENB EN SI}
+set lower {VSS RUN TAIL SK PD PG AMP_OUT A B NB PC RUNB ENB EN SI VIN}
+set upper {EN ENB SI RUNB PC NB B RUN A PG AMP_OUT PD PCM DB DA VIN}
+set jumpers {VIN PG A B PD PC NB RUN RUNB ENB EN SI AMP_OUT}
 set k 0
 foreach net $lower { set low($net) [expr {1.5 + 0.8 * $k}]; incr k }
 set k 0
@@ -462,11 +462,11 @@ foreach {name k} {xdt1 1 xdb1 1} {
 
 drop PD [stripe xnt 0]
 drop TAIL [stripe xnt 1]
-drop PG [stripe xnt 2]
+drop AMP_OUT [stripe xnt 2]
 lassign [stripe xnb 1] a b c d
 lassign [stripe xnt 1] p q s t
 w m1 TAIL $a [expr {$d - 0.2}] $c [expr {$q + 0.2}]
-foreach {k net} {0 PG 2 PD} {
+foreach {k net} {0 AMP_OUT 2 PD} {
     lassign [stripe xnb $k] a b c d
     set xm [expr {($a + $c) / 2.0}]
     via 1 $net $xm [expr {($b + $d) / 2.0}]
@@ -595,7 +595,7 @@ set upper_devices {
     xmc1a 5 2 2 {A DA A} PC 0.4
     xmc2 5 2 4 {B DB B DB B} PC 0.4
     xmc1b 5 2 2 {A DA A} PC 1.0
-    xml 10 5 4 {PD VIN PG VIN PD} PD 1.0
+    xml 10 5 4 {PD VIN AMP_OUT VIN PD} PD 1.0
     xmpb 0.42 4 1 {PCM VIN} PC 1.0
     xmpy 5 2 1 {PC PCM} PC 1.0
     xmrp 0.42 0.5 1 {RUNB VIN} RUN 1.0
@@ -637,7 +637,7 @@ foreach net $jumpers {
 
 # Ports on the second-metal tracks at the left edge, in the schematic's order
 set index 1
-foreach {net y} [list VIN $high(VIN) VSS $low(VSS) EN $high(EN) PG $high(PG) PC $high(PC)] {
+foreach {net y} [list VIN $high(VIN) VSS $low(VSS) EN $high(EN) PG $high(PG) PC $high(PC) AMP_OUT $high(AMP_OUT)] {
     box values [i 0.35] [i [expr {$y - 0.15}]] [i 0.85] [i [expr {$y + 0.15}]]
     label $net c metal2
     port make $index

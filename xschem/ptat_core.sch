@@ -10,6 +10,8 @@ C {devices/iopin.sym} -200 -510 0 0 {name=l2 lab=VSS}
 C {devices/iopin.sym} -200 -480 0 0 {name=l3 lab=EN}
 C {devices/iopin.sym} -200 -450 0 0 {name=l4 lab=PG}
 C {devices/iopin.sym} -200 -420 0 0 {name=l5 lab=PC}
+C {devices/iopin.sym} -200 -390 0 0 {name=l125 lab=AMP_OUT}
+T {AMP_OUT joins PG in the level above, where the stability bench breaks the loop} -180 -380 0 0 0.15 0.15 {}
 T {core mirror} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=40 L=5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l6 lab=DA}
@@ -200,7 +202,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2850 -30 0 0 {name=l121 lab=VIN}
 C {devices/lab_pin.sym} 2850 30 0 0 {name=l122 lab=PG}
 T {10 pF, phase margin with few consumers on PG} 2880 36 0 0 0.2 0.2 {}
-T {0 V, loop break for the stability bench} 3370 -264 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 3350 -200 0 0 {name=Vloop value=0}
-C {devices/lab_pin.sym} 3350 -230 0 0 {name=l123 lab=PG}
-C {devices/lab_pin.sym} 3350 -170 0 0 {name=l124 lab=AMP_OUT}

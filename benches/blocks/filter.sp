@@ -10,7 +10,7 @@ rsup sup vin 10
 vens ens 0 pwl(0 {vstart} {tramp} {vdd} {ten} {vdd} {ten+10n} 0 {ten+20u} 0 {ten+20u+10n} {vdd})
 ren ens en 1k
 
-xcore vin 0 en pg pc ptat_core
+xcore vin 0 en pg pc pg ptat_core
 xvp vin 0 pg pc vptat vptat
 xflt vin 0 en pg pc vptat vfilt filter
 

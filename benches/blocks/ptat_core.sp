@@ -8,7 +8,7 @@ vsup sup 0 pwl(0 0 {tramp} {vdd} {tsag} {vdd} {tsag+1m} 1.0)
 rsup sup vin 10
 ren sup en 10k
 
-xcore vin 0 en pg pc ptat_core
+xcore vin 0 en pg pc pg ptat_core
 xvp vin 0 pg pc vptat vptat
 xflt vin 0 en pg pc vptat vfilt filter
 xbias vin 0 pg pc ibp ibn ibv ibf bias
