@@ -13,13 +13,13 @@ closer than the metal spacing.
 Floorplan
 ---------
 
-The cell is 207.4 by 105.2 um (21,825 um2). A channel of second-metal tracks
+The cell is 207.4 by 106.8 um (22,157 um2). A channel of second-metal tracks
 runs across the middle, one track a net in each half. Devices above the
 channel drop their stripes down to the upper tracks in first metal, devices
 below it rise to the lower tracks, and gate contacts reach their tracks in
 third metal. A net used in both halves crosses between its two tracks on a
 third-metal jumper at the left end, where the ports are labelled on their
-tracks in the schematic's order (VIN, VSS, EN, PG, PC).
+tracks in the schematic's order (VIN, VSS, EN, PG, PC, AMP_OUT).
 
 The start-up latch node RUN floats while VIN ramps, so its tracks are kept
 away from nets that follow VIN. Below the channel it runs between VSS and
@@ -71,18 +71,17 @@ copies, and reads the copy's current between 130 and 150 us against
 V_T ln 8 / R_P. The copy is read rather than the drop on R_P, because the
 start-up injectors also feed R_P.
 
-The figures below are from ``signoff run signoff/ptat_core.toml`` (run
-core2/fix2_core_signoff, for the checks) and from the same command after the
-row moved to the copy (on 2026-12-23, the commit after 62e3ef6, for the core
-current), on the extracted layout (capacitance only) where a row is
-concerned.
+The figures below are from ``signoff run signoff/ptat_core.toml`` on
+2026-12-24, after AMP_OUT became a port, on the extracted layout
+(capacitance only) where a row is concerned. The core current read the same
+to four places before that change.
 
 ======================  ===========================  ==========================
 Check                   Result                       Limit
 ======================  ===========================  ==========================
 DRC (KLayout and Magic) no violation                 none
-LVS                     45 devices and 5 ports match
-Extraction              1,477 fF of wiring
+LVS                     45 devices and 6 ports match
+Extraction              1,501 fF of wiring
 Core current, tt        1.0122                       0.97 to 1.03
 Core current, ss_cold   1.0144                       0.97 to 1.03
 Core current, ff_hot    1.0118                       0.97 to 1.03
@@ -95,11 +94,12 @@ were not repeated with the copy. Most of the wiring capacitance lies between the
 the compensation capacitors' plates: 467 fF from PG to VIN and 416 fF from VIN
 and PG to VSS.
 
-The whole-chip configuration still simulates the core's schematic. The
-stability bench probes the core's forcing loop at a 0 V source (Vloop) between
-the amplifier's output and PG, which the layout draws as one wire, so the LVS
-netlist (``tools/lvs_netlist.py``) drops it and the extracted core has no probe
-to drive. The chip runs on the extracted core only once that loop has another
-way to be probed. Runs of the start-up, step and loop benches with the
-extracted core in the chip are in the design failures, under "Extracted core
-started late in the whole chip".
+The forcing amplifier's output (AMP_OUT) is a port of its own, and the
+level above joins it to PG through a 0 V source (``vloop_core`` in
+``spice/ldo.spice``). The stability bench breaks the core's loop at that
+source, so the chip can simulate the extracted core and still have its
+forcing loop probed, and the whole-chip configuration now does so. In a
+drawn top level the join is a short wire between the two ports. With the
+extracted core in the chip, the start-up bench at ss_cold read 41.5 us
+(37.5 us with the core's schematic) and the core loop's phase margin 66.3
+degrees at ss_cold (run folders lead/startup_ext and lead/stab_ext).

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -24,3 +25,22 @@ def test_rows_and_sources():
 def test_garbled_table_fails():
     with pytest.raises(ValueError):
         results_table.parse_table("no table here\n")
+
+
+def test_drawn_cells_named_in_the_source(tmp_path):
+    config = tmp_path / "chip.toml"
+    config.write_text('[library]\ncells = ["a", "b"]\n\n[[cell]]\nname = "b"\nlayout = "b.gds"\n\n'
+                      '[[cell]]\nname = "a"\nlayout = ""\n')
+    drawn = results_table.drawn_cells(config)
+    assert drawn == ["b"]
+    rows = results_table.parse_table(TABLE)
+    block = results_table.render(rows, "signoff run, today", drawn)
+    assert "| met on the schematic | schematic, extracted b |" in block
+    assert "| met on the schematic | schematic |" not in block
+
+
+def test_garbled_config_fails(tmp_path):
+    config = tmp_path / "chip.toml"
+    config.write_text("[[cell]\nname = ")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        results_table.drawn_cells(config)

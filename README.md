@@ -28,10 +28,11 @@ runs faster when hot at 1.30 V, so the trim normally picks the falling slope
 
 ## Results
 
-Every figure below comes from a schematic simulation. The PTAT core is drawn
-and passes its own configuration, `signoff/ptat_core.toml`, with DRC, LVS and
-its core-current row on the extracted layout (`doc/ptat_core_layout.rst`), but
-the whole chip still simulates its schematic. Two of the four planted faults
+Every figure below comes from a simulation of the schematic, in which the
+PTAT core is its extracted layout. The core is drawn and passes its own
+configuration, `signoff/ptat_core.toml`, with DRC, LVS and its core-current
+row on the extracted layout (`doc/ptat_core_layout.rst`). The other blocks
+are not drawn yet. Two of the four planted faults
 are built (below). The frequency counter and the Verilog-A model are not
 built. What is not met or not built stands in `signoff/pending`.
 
@@ -141,7 +142,7 @@ of the project, and the row it names must then fail.
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
-| The start-up injectors' enable switch fed from VSS, so the PTAT core never starts | `injectors_on_vss.patch` | core_start: the core current mirrored into VPTAT at the end of start-up, 0.95 to 1.05 of V_T ln 8 / R_P |
+| The start-up injectors' enable switch with its source on its own drain, in the schematic and the layout, so the PTAT core never starts | `injectors_unpowered.patch` | core_start: the core current mirrored into VPTAT at the end of start-up, 0.95 to 1.05 of V_T ln 8 / R_P |
 | One Q2 emitter of the drawn core left without its via to E2 | `q2_emitter_via_missing.patch` | lvs of `signoff/ptat_core.toml` |
 
 
