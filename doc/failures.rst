@@ -420,13 +420,17 @@ Trim check from a half-settled operating point
    150 us, as the loop bench's power-up, and the same bench then read 0.52%
    at ss_cold, with VPTAT at 1.002 V in the 27 C check.
 
-Free op after the power-up transient at ss, 1.71 V, 85 C (open)
+Free op after the power-up transient at ss, 1.71 V, 85 C
    The loop bench solves ``op`` again after its 150 us power-up transient. At
    that crossing the solve landed on the core's zero-current state at three
    of four loads, and the sign check's second ``op`` moved to another state
    (loop_sign -96.7). The step bench had the same fault at ff_hot and now
-   starts its transient from the power-up state itself; the AC benches still
-   need a way to keep the transient's state. ``make crossings`` at 377fe04.
+   starts its transient from the power-up state itself. Once the tap
+   selector lost its idle pfets and parallel units became one instance
+   each, the loop, psrr and step benches gave figures at that crossing with
+   the core running (phase margin 51.3 degrees, undershoot 49.1 mV), and
+   so did the later ``make crossings`` at bf3f130. Which change removed the
+   fault was not isolated.
 
 Cold starts were not cold
    ngspice takes a source's DC value for a transient's operating point when it
