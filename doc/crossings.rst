@@ -52,7 +52,7 @@ PSRR and 49.1 mV of undershoot at ss_hot_low.
 One row is missed at two crossings and stays open in ``signoff/pending``.
 
 PSRR at 1.71 V and 85 C
-   The psrr row reads 14.1 dB at ff_hot_low and 19.9 dB at ss_hot_low
+   The psrr row reads 14.0 dB at ff_hot_low and 19.7 dB at ss_hot_low
    against 26, in every one of its four cases, including the falling slope
    at level 55 where VOUT is only 1.15 V. The top of the band is not the
    cause, because the low-VOUT case is as poor. At 1.89 V and 85 C (ff_hot)
