@@ -14,7 +14,7 @@ from girtrim import design, figures, spice  # noqa: E402
 from girtrim.measure import MeasurementError  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
-TARGETS = (1.15, 1.25, 1.30, 1.35, 1.50)
+TARGETS = (1.12, 1.19, 1.26, 1.33, 1.40, 1.47)
 NOMINAL_VOUT = 1.30
 
 TREP = 20e-9
@@ -212,7 +212,7 @@ def main():
     if failed:
         print(f"{len(failed)} of {len(jobs)} runs failed", file=sys.stderr)
         return 1
-    if set(args.temps) != set(TEMPS) or not {NOMINAL_VOUT - 0.05, NOMINAL_VOUT, NOMINAL_VOUT + 0.05} <= set(args.targets):
+    if set(args.temps) != set(TEMPS) or min(args.targets) > NOMINAL_VOUT - 0.05 or max(args.targets) < NOMINAL_VOUT + 0.05:
         return 0
     try:
         figures_found = summary(rows)

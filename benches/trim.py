@@ -1,8 +1,10 @@
 """Production trim on the transistors, then the frequency over temperature.
 
-The die is measured the way production measures it, at 27 and 85 C and two
-level codes with the slope code at 0. The procedure in girtrim.trim picks the
-codes, and the ring is then run with them at -20, 0, 27, 55 and 85 C.
+The die is read the way production reads it, at 27 and 85 C with the slope
+code at 0, first at levels 50 and 60 and then at the two levels that the
+procedure in girtrim.trim places around the die's operating range. The codes
+come from the second pair, and the ring is then run with them at -20, 0, 27,
+55 and 85 C.
 """
 
 import argparse
@@ -64,12 +66,24 @@ def main():
     args = parser.parse_args()
     where = spice.corner()
 
-    plan = [(temp, (level, 0, False), f"L{level}") for temp in trim.MEASURE_TEMPS for level in trim.MEASURE_LEVELS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        measured = list(pool.map(lambda job: ring_frequency(where, *job), plan))
-    readings = {(temp, codes[0]): freq for (temp, codes, _), freq in zip(plan, measured)}
+    readings = {}
 
-    model = trim.fit(readings)
+    def read(levels):
+        plan = [(temp, level) for temp in trim.MEASURE_TEMPS for level in levels if (temp, level) not in readings]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            measured = list(pool.map(lambda job: ring_frequency(where, job[0], (job[1], 0, False), f"L{job[1]}"),
+                                     plan))
+        readings.update(zip(plan, measured))
+
+    read(trim.FIRST_LEVELS)
+    levels = trim.placed_levels(readings)
+    print(f"trim: first reading at levels {trim.FIRST_LEVELS[0]} and {trim.FIRST_LEVELS[1]}, "
+          f"second at {levels[0]} and {levels[1]}", file=sys.stderr)
+    read(levels)
+    for (temp, level), freq in sorted(readings.items()):
+        print(f"trim: level {level} at {temp:+.0f} C {freq / 1e6:.2f} MHz", file=sys.stderr)
+
+    model = trim.fit(readings, levels=levels)
     codes, predicted = trim.solve(model)
     chosen = (codes.level, codes.slope, codes.negative)
     print(f"trim: codes level {codes.level}, slope {codes.slope}, negative {codes.negative}, "

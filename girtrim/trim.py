@@ -1,13 +1,13 @@
 """Production trim: level, slope and polarity codes from replica frequencies.
 
-The die is measured at 27 and 85 C, each time at two level codes with the
-slope code at 0, where VOUT is 3 VSET and flat. The ring is taken to follow
-the law of girtrim.law, an alpha-power law with a threshold VT that falls
-linearly with temperature and a stored curvature in temperature. The two
-27 C points give the scale and VT at 27 C, the two 85 C points give the
-threshold slope and the mobility exponent. ALPHA and CURVATURE are constants
-stored once for every die, so the -20 C end, which production never sees, is
-extrapolated by the law and not by the die's corner.
+The die is read at 27 and 85 C, each time at two level codes with the slope
+code at 0, where VOUT is 3 VSET and flat. A first reading at levels 50 and 60
+gives provisional codes, and the two levels are then placed so that the VOUT
+which those codes give from -20 to 85 C lies between them. The die is read
+again there, and the codes come from that second pair. The ring is taken to
+follow the law of girtrim.law, with ALPHA and CURVATURE stored once for every
+die, so the -20 C end, which production never sees, is extrapolated by the
+law and not by the die's corner.
 """
 
 from dataclasses import dataclass
@@ -18,7 +18,10 @@ from . import design
 from .constants import ALPHA, CURVATURE
 from .law import MEASURE_TEMPS, log_frequency
 
-MEASURE_LEVELS = (50, 60)
+FIRST_LEVELS = (50, 60)
+# Two levels closer than this leave the threshold fit at the mercy of one
+# reading's error, so a narrow range is widened about its middle.
+SPAN_CODES = 6
 CHECK_TEMPS = (-20.0, 0.0, 27.0, 55.0, 85.0)
 TEMP_GRID = np.arange(-20.0, 85.0 + 0.5, 1.0)
 TARGET_HZ = 200e6
@@ -62,9 +65,22 @@ def _threshold(vouts, freqs, alpha):
     return threshold
 
 
-def fit(measurements, alpha=ALPHA, curvature=CURVATURE):
-    """measurements: {(temp_c, level): frequency in Hz} at slope code 0."""
-    needed = {(temp, level) for temp in MEASURE_TEMPS for level in MEASURE_LEVELS}
+def _check_levels(levels):
+    if len(levels) != 2:
+        raise TrimError(f"two measurement levels needed, not {levels!r}")
+    for level in levels:
+        if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not 0 <= level < design.LEVELS:
+            raise TrimError(f"measurement level {level!r} is not a code from 0 to {design.LEVELS - 1}")
+    low, high = (int(level) for level in levels)
+    if low >= high:
+        raise TrimError(f"measurement levels {low} and {high} are not rising")
+    return low, high
+
+
+def fit(measurements, alpha=ALPHA, curvature=CURVATURE, levels=FIRST_LEVELS):
+    """measurements: {(temp_c, level): frequency in Hz} at slope code 0, read at least at levels."""
+    levels = _check_levels(levels)
+    needed = {(temp, level) for temp in MEASURE_TEMPS for level in levels}
     missing = needed - set(measurements)
     if missing:
         raise TrimError(f"missing measurements {sorted(missing)}")
@@ -74,9 +90,9 @@ def fit(measurements, alpha=ALPHA, curvature=CURVATURE):
             raise TrimError(f"bad frequency {value!r} at {key}")
 
     cold_temp, hot_temp = MEASURE_TEMPS
-    vouts = [design.vout(level, 0, False, design.TEMP_NOMINAL) for level in MEASURE_LEVELS]
-    cold = [measurements[(cold_temp, level)] for level in MEASURE_LEVELS]
-    hot = [measurements[(hot_temp, level)] for level in MEASURE_LEVELS]
+    vouts = [design.vout(level, 0, False, design.TEMP_NOMINAL) for level in levels]
+    cold = [measurements[(cold_temp, level)] for level in levels]
+    hot = [measurements[(hot_temp, level)] for level in levels]
 
     threshold_27 = _threshold(vouts, cold, alpha)
     threshold_85 = _threshold(vouts, hot, alpha)
@@ -85,6 +101,46 @@ def fit(measurements, alpha=ALPHA, curvature=CURVATURE):
     mobility /= np.log(design.kelvin(hot_temp) / design.kelvin(cold_temp))
     tempco = (threshold_27 - threshold_85) / (hot_temp - cold_temp)
     return Fit(float(scale), float(threshold_27), float(tempco), float(mobility), float(alpha), float(curvature))
+
+
+def place_levels(codes, temps=TEMP_GRID):
+    """Two level codes at slope 0 whose VOUT brackets the VOUT of these codes over temps.
+
+    Where the code range ends, the bracket stops at its end code."""
+    for name, value in (("level", codes.level), ("slope", codes.slope)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise TrimError(f"{name} code {value!r} is not an integer")
+    if not isinstance(codes.negative, (bool, np.bool_)):
+        raise TrimError(f"polarity {codes.negative!r} is not a boolean")
+    try:
+        vouts = vout_grid(codes.level, codes.slope, codes.negative, temps)
+    except (TypeError, ValueError) as error:
+        raise TrimError(f"codes {codes}: {error}") from error
+    if vouts.size == 0 or not np.all(np.isfinite(vouts)):
+        raise TrimError(f"codes {codes} give no VOUT over {temps!r}")
+
+    flat = np.array([design.vout(level, 0, False, design.TEMP_NOMINAL) for level in range(design.LEVELS)])
+    # a level that lands within 0.1 mV of an end counts as reaching it
+    below = np.nonzero(flat <= vouts.min() + 1e-4)[0]
+    above = np.nonzero(flat >= vouts.max() - 1e-4)[0]
+    low = int(below[-1]) if below.size else 0
+    high = int(above[0]) if above.size else design.LEVELS - 1
+
+    short = SPAN_CODES - (high - low)
+    if short > 0:
+        low -= short // 2
+        high += short - short // 2
+    if low < 0:
+        low, high = 0, high - low
+    if high > design.LEVELS - 1:
+        low, high = low - (high - design.LEVELS + 1), design.LEVELS - 1
+    return low, high
+
+
+def placed_levels(first_readings, alpha=ALPHA, curvature=CURVATURE):
+    """Levels for the second reading, from the readings at FIRST_LEVELS."""
+    codes, _ = solve(fit(first_readings, alpha, curvature, FIRST_LEVELS))
+    return place_levels(codes)
 
 
 def vout_grid(level, slope, negative, temps=TEMP_GRID):

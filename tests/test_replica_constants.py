@@ -15,7 +15,7 @@ SPEC.loader.exec_module(replica_constants)
 ALPHA = 1.37
 CURVATURE = -6e-6
 COLUMNS = ("corner", "temp_c", "target_v", "vout_v", "freq_mhz")
-CORNERS = {"tt": 0.48, "ss_cold": 0.58, "ff_hot": 0.40}
+CORNERS = {"tt": 0.48, "ss_cold": 0.75, "ff_hot": 0.40}
 
 
 def synthetic_rows(corner="tt", alpha=ALPHA, curvature=CURVATURE):
@@ -24,7 +24,7 @@ def synthetic_rows(corner="tt", alpha=ALPHA, curvature=CURVATURE):
     for temp in (-20.0, 27.0, 85.0):
         threshold = threshold_27 - 1.1e-3 * (temp - design.TEMP_NOMINAL)
         kelvin = design.kelvin(temp) / design.kelvin(design.TEMP_NOMINAL)
-        for target in np.arange(1.15, 1.501, 0.05):
+        for target in np.arange(1.12, 1.471, 0.05):
             vout = target - 0.004
             freq = (240e6 * (vout - threshold) ** alpha * kelvin ** -1.6
                     * np.exp(curvature * (temp - 27.0) * (temp - 85.0)))
@@ -49,10 +49,11 @@ def read_constants(path):
 
 def test_known_alpha_and_curvature_are_recovered(tmp_path):
     rows = synthetic_rows("tt") + synthetic_rows("ss_cold") + synthetic_rows("ff_hot")
-    # below 1.25 V the table is left out of the fit, so rows there cannot move it
-    for row in rows:
-        if row["target_v"] < 1.25:
-            row["freq_mhz"] *= 1.3
+    # rows below the floor are left out of the fit, so moving them within it changes nothing
+    slow = [row for row in rows if row["freq_mhz"] < replica_constants.FIT_FLOOR_MHZ]
+    assert len(slow) >= 3
+    for row in slow:
+        row["freq_mhz"] *= 0.7
     table = write(tmp_path / "table.csv", rows)
     out = tmp_path / "constants.py"
     assert replica_constants.main([str(table), "--out", str(out), "--run", "test run"]) == 0

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from girtrim import design, law
-from girtrim.trim import (Codes, MEASURE_LEVELS, MEASURE_TEMPS, TEMP_GRID, TrimError, deviation_pct,
-                          fit, solve, vout_grid, worst_deviation)
+from girtrim.trim import (Codes, FIRST_LEVELS, MEASURE_TEMPS, TEMP_GRID, TrimError, deviation_pct,
+                          fit, place_levels, placed_levels, solve, vout_grid, worst_deviation)
 
 ALPHA_DIE = 1.3
 
@@ -23,9 +23,9 @@ def synthetic_die(threshold_tempco, scale=1.0, mobility_exponent=1.5, curvature=
     return frequency
 
 
-def measure(die):
+def measure(die, levels=FIRST_LEVELS):
     return {(t, level): die(design.vout(level, 0, False, t), t)
-            for t in MEASURE_TEMPS for level in MEASURE_LEVELS}
+            for t in MEASURE_TEMPS for level in levels}
 
 
 def true_deviation(die, codes):
@@ -107,12 +107,12 @@ def test_deviation_pct_picks_the_worst_in_both_orders():
 def test_missing_or_bad_input_fails():
     good = measure(synthetic_die(2.8e-3))
     partial = dict(good)
-    partial.pop((85.0, MEASURE_LEVELS[1]))
+    partial.pop((85.0, FIRST_LEVELS[1]))
     with pytest.raises(TrimError):
         fit(partial, ALPHA_DIE)
     for bad in (float("nan"), -1.0, 0.0):
         broken = dict(good)
-        broken[(27.0, MEASURE_LEVELS[0])] = bad
+        broken[(27.0, FIRST_LEVELS[0])] = bad
         with pytest.raises(TrimError):
             fit(broken, ALPHA_DIE)
     with pytest.raises(TrimError):
@@ -123,8 +123,66 @@ def test_missing_or_bad_input_fails():
 
 def test_replica_that_slows_with_vout_fails():
     swapped = {(t, level): f for (t, level), f in measure(synthetic_die(2.8e-3)).items()}
-    low, high = MEASURE_LEVELS
+    low, high = FIRST_LEVELS
     for t in MEASURE_TEMPS:
         swapped[(t, low)], swapped[(t, high)] = swapped[(t, high)], swapped[(t, low)]
     with pytest.raises(TrimError):
         fit(swapped, ALPHA_DIE)
+
+
+# level 56, slope 7, falling: VOUT 1.2534 V at 85 C and 1.3636 V at -20 C,
+# between level 51 (1.2429 V) and level 60 (1.3714 V)
+@pytest.mark.parametrize("codes, levels", [
+    (Codes(56, 7, True), (51, 60)),
+    (Codes(45, 7, True), (40, 49)),
+    (Codes(56, 14, True), (47, 63)),
+    (Codes(40, 4, False), (50, 56)),
+])
+def test_levels_bracket_the_trimmed_range(codes, levels):
+    assert place_levels(codes) == levels
+    vouts = vout_grid(codes.level, codes.slope, codes.negative)
+    low, high = (design.vout(level, 0, False, 27.0) for level in levels)
+    assert low <= vouts.min() and vouts.max() <= high
+    assert design.vout(levels[0] + 1, 0, False, 27.0) > vouts.min()
+    assert design.vout(levels[1] - 1, 0, False, 27.0) < vouts.max()
+
+
+def test_levels_stop_at_the_ends_of_the_code_range():
+    # the slow die at the top code reaches 1.4636 V at -20 C, above level 63
+    assert place_levels(Codes(63, 7, True)) == (57, 63)
+    assert place_levels(Codes(63, 15, False)) == (57, 63)
+    assert place_levels(Codes(0, 0, False)) == (0, 6)
+    assert place_levels(Codes(30, 0, False)) == (27, 33)
+
+
+def test_placed_levels_bracket_the_die_that_is_trimmed_there():
+    for scale in (0.8, 1.0, 1.5):
+        die = synthetic_die(2.8e-3, scale=scale)
+        levels = placed_levels(measure(die), ALPHA_DIE, 0.0)
+        codes, predicted = solve(fit(measure(die, levels), ALPHA_DIE, 0.0, levels))
+        vouts = vout_grid(codes.level, codes.slope, codes.negative)
+        low, high = (design.vout(level, 0, False, 27.0) for level in levels)
+        assert low <= vouts.min() and (vouts.max() <= high or levels[1] == design.LEVELS - 1)
+        assert predicted == pytest.approx(true_deviation(die, codes), abs=1e-6)
+
+
+@pytest.mark.parametrize("codes", [
+    Codes(64, 7, True), Codes(-1, 7, True), Codes(56, 16, True), Codes(56.5, 7, True),
+    Codes(56, 7, "yes"), Codes(None, 7, True),
+])
+def test_garbled_codes_fail(codes):
+    with pytest.raises(TrimError):
+        place_levels(codes)
+
+
+def test_garbled_levels_or_first_reading_fail():
+    die = synthetic_die(2.8e-3)
+    for levels in ((60, 50), (50, 64), (50,), (50.0, 60), (50, 50)):
+        with pytest.raises(TrimError):
+            fit(measure(die, (40, 63)), ALPHA_DIE, 0.0, levels)
+    partial = measure(die)
+    partial.pop((85.0, FIRST_LEVELS[0]))
+    with pytest.raises(TrimError):
+        placed_levels(partial, ALPHA_DIE, 0.0)
+    with pytest.raises(TrimError):
+        fit(measure(die), ALPHA_DIE, 0.0, (51, 60))
