@@ -155,7 +155,8 @@ def summary(rows):
     below, above = (at_vout(rows, design.TEMP_NOMINAL, NOMINAL_VOUT + sign * delta) for sign in (-1, 1))
     df_dv = 100 * (above - below) / (2e3 * delta) / nominal
     df_dt = 100 * (hot - cold) / (TEMPS[-1] - TEMPS[0]) / nominal
-    ring = [row for row in rows if row["temp_c"] == design.TEMP_NOMINAL and row["target_v"] == NOMINAL_VOUT]
+    ring = sorted((row for row in rows if row["temp_c"] == design.TEMP_NOMINAL),
+                  key=lambda row: abs(row["target_v"] - NOMINAL_VOUT))
     return {
         "freq_1v30_27c_mhz": nominal,
         "df_dt_pct_per_c": df_dt,
