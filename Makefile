@@ -79,7 +79,7 @@ CORNER ?= tt
 sim: netlists $(VENV)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# replica frequency on the whole chip, then ALPHA and CURVATURE from the rows of all three corners. A corner takes 15 runs of
+# replica frequency on the whole chip, then ALPHA and CURVATURE from the rows of all three corners. A corner takes 18 runs of
 # one to a few minutes of CPU each, so this stays out of CI and a corner table newer than its inputs is kept.
 REPLICA_CORNERS := tt ss_cold ff_hot
 REPLICA_TABLES := $(patsubst %,build/characterise/%.csv,$(REPLICA_CORNERS))

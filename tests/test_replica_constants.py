@@ -15,7 +15,7 @@ SPEC.loader.exec_module(replica_constants)
 ALPHA = 1.37
 CURVATURE = -6e-6
 COLUMNS = ("corner", "temp_c", "target_v", "vout_v", "freq_mhz")
-CORNERS = {"tt": 0.48, "ss_cold": 0.75, "ff_hot": 0.40}
+CORNERS = {"tt": 0.48, "ss_cold": 0.75, "ff_hot": 0.25}
 
 
 def synthetic_rows(corner="tt", alpha=ALPHA, curvature=CURVATURE):
@@ -49,11 +49,15 @@ def read_constants(path):
 
 def test_known_alpha_and_curvature_are_recovered(tmp_path):
     rows = synthetic_rows("tt") + synthetic_rows("ss_cold") + synthetic_rows("ff_hot")
-    # rows below the floor are left out of the fit, so moving them within it changes nothing
-    slow = [row for row in rows if row["freq_mhz"] < replica_constants.FIT_FLOOR_MHZ]
-    assert len(slow) >= 3
+    # rows outside the band are left out of the fit, so moving them further out changes nothing
+    low, high = replica_constants.FIT_BAND_MHZ
+    slow = [row for row in rows if row["freq_mhz"] < low]
+    fast = [row for row in rows if row["freq_mhz"] > high]
+    assert len(slow) >= 3 and len(fast) >= 3
     for row in slow:
         row["freq_mhz"] *= 0.7
+    for row in fast:
+        row["freq_mhz"] *= 1.3
     table = write(tmp_path / "table.csv", rows)
     out = tmp_path / "constants.py"
     assert replica_constants.main([str(table), "--out", str(out), "--run", "test run"]) == 0
@@ -107,3 +111,17 @@ def test_law_that_does_not_fit_fails(tmp_path):
             row["freq_mhz"] *= 1 + 0.15 * np.sin(60 * row["vout_v"])
     table = write(tmp_path / "table.csv", rows)
     assert replica_constants.main([str(table), "--out", str(tmp_path / "constants.py")]) == 1
+
+
+def test_corner_parameters_come_from_27_and_85_c_alone(tmp_path):
+    rows = synthetic_rows("tt")
+    plain = replica_constants.load(write(tmp_path / "plain.csv", rows))["tt"]
+    for row in rows:
+        if row["temp_c"] == -20.0:
+            row["freq_mhz"] *= 1.02
+    moved = replica_constants.load(write(tmp_path / "moved.csv", rows))["tt"]
+    assert replica_constants.corner_fit(ALPHA, *moved) == pytest.approx(replica_constants.corner_fit(ALPHA, *plain))
+    assert replica_constants.corner_fit(ALPHA, *plain)[1] == pytest.approx(CORNERS["tt"], abs=1e-4)
+    # 2% more at -20 C, where the curvature shape is 4935 C^2, is taken up by the curvature alone
+    residual, shape, _ = replica_constants.misses(ALPHA, {"tt": moved})
+    assert replica_constants.best_curvature(residual, shape) == pytest.approx(CURVATURE + np.log(1.02) / 4935, rel=1e-3)

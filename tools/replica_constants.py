@@ -1,8 +1,9 @@
 """Fit the replica's alpha-power exponent and temperature curvature and write girtrim/constants.py.
 
-The two constants are shared by every corner of the characterisation table;
-each corner keeps its own scale, threshold, threshold slope and mobility
-exponent, which production measures on every die.
+The two constants are shared by every corner of the characterisation table.
+Each corner's scale, threshold, threshold slope and mobility exponent come
+from its rows at 27 and 85 C alone, as production finds them on a die, so
+the curvature is fitted to what the die's fit then misses at -20 C.
 """
 
 import argparse
@@ -13,7 +14,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -21,11 +22,12 @@ sys.path.insert(0, str(ROOT))
 from girtrim import law  # noqa: E402
 
 NEEDED = ("corner", "temp_c", "target_v", "vout_v", "freq_mhz")
-# Rows where the ring runs below 100 MHz, half the trim's target, are left
-# out. No die is read or trimmed there (the slow corner at -20 C below 1.3 V,
-# and every corner's lowest rows when cold), and near its threshold the ring
-# bends away from the law and would pull ALPHA for rows that never matter.
-FIT_FLOOR_MHZ = 100.0
+# Only rows from 100 to 300 MHz, half to one and a half times the trim's
+# target, are fitted. Production reads a die from about 150 to 260 MHz and
+# runs it near 200 MHz. Below the band the slow corner nears its threshold
+# when cold, above it the fast corner flattens, and neither shape is one the
+# law needs to follow.
+FIT_BAND_MHZ = (100.0, 300.0)
 ALPHA_RANGE = (0.8, 2.5)
 CURVATURE_RANGE = (-5e-5, 5e-5)
 RMS_LIMIT = 0.02
@@ -37,7 +39,7 @@ class TableError(ValueError):
 
 
 def load(path):
-    """{corner: (temp_c, vout_v, freq_hz) arrays} of the rows from FIT_FLOOR_MHZ up."""
+    """{corner: (temp_c, vout_v, freq_hz) arrays} of the rows within FIT_BAND_MHZ."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -63,14 +65,15 @@ def load(path):
         table = np.array(values)
         if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
             raise TableError(f"{path}: a VOUT or a frequency at {corner} is not a positive number")
-        table = table[table[:, 3] >= FIT_FLOOR_MHZ]
+        table = table[(table[:, 3] >= FIT_BAND_MHZ[0]) & (table[:, 3] <= FIT_BAND_MHZ[1])]
         temps = np.unique(table[:, 0])
         if temps.size < 3:
-            raise TableError(f"{path}: {temps.size} temperatures at {corner}, 3 needed to separate "
+            raise TableError(f"{path}: {temps.size} temperatures at {corner} in the band, 3 needed to separate "
                              "the threshold from mobility and curvature")
-        for temp in temps:
+        for temp in law.MEASURE_TEMPS:
             if np.count_nonzero(table[:, 0] == temp) < 3:
-                raise TableError(f"{path}: fewer than 3 VOUT points from {FIT_FLOOR_MHZ:g} MHz at {corner}, {temp:g} C")
+                raise TableError(f"{path}: fewer than 3 VOUT points from {FIT_BAND_MHZ[0]:g} to "
+                                 f"{FIT_BAND_MHZ[1]:g} MHz at {corner}, {temp:g} C")
         tables[corner] = (table[:, 0], table[:, 2], 1e6 * table[:, 3])
     return tables
 
@@ -80,46 +83,66 @@ def model(params, alpha, curvature, temp_c, vout):
     return law.log_frequency(*params, alpha, curvature, temp_c, vout)
 
 
+def corner_fit(alpha, temp_c, vout, freq):
+    """The four parameters of one corner from its rows at the production temperatures."""
+    chosen = np.isin(temp_c, law.MEASURE_TEMPS)
+    temp_c, vout, freq = temp_c[chosen], vout[chosen], freq[chosen]
+    ceiling = float(np.min(vout)) - 0.02
+    start = [math.log(float(np.median(freq))) + 1.0, min(0.5, ceiling - 0.1), 1e-3, 1.5]
+
+    def residuals(p):
+        return model(p, alpha, 0.0, temp_c, vout) - np.log(freq)
+
+    result = least_squares(residuals, start, bounds=([-np.inf, 0.0, -5e-3, -3.0], [np.inf, ceiling, 5e-3, 5.0]),
+                           x_scale=[1.0, 0.1, 1e-3, 1.0], xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise TableError(f"the corner fit did not converge: {result.message}")
+    return result.x
+
+
+def misses(alpha, tables):
+    """Residuals of log f over every row without curvature, each corner fitted at 27 and 85 C, and the
+    curvature shape of each row."""
+    names = sorted(tables)
+    params = {name: corner_fit(alpha, *tables[name]) for name in names}
+    residual = np.concatenate([model(params[name], alpha, 0.0, tables[name][0], tables[name][1])
+                               - np.log(tables[name][2]) for name in names])
+    shape = np.concatenate([law.curvature_shape(tables[name][0]) for name in names])
+    return residual, shape, params
+
+
+def best_curvature(residual, shape):
+    # the curvature is zero at 27 and 85 C, so it moves no corner's fit and enters linearly
+    return float(-np.dot(residual, shape) / np.dot(shape, shape))
+
+
 def fit(tables):
-    """Least squares on log f over every corner at once.
+    """ALPHA by a search, CURVATURE by least squares for each ALPHA tried.
 
     Returns the shared alpha and curvature, the parameters of each corner and
     the rms error as a fraction."""
-    names = sorted(tables)
-    start, lower, upper, scale = [1.3, 0.0], [0.5, -1e-4], [3.0, 1e-4], [0.3, 1e-6]
-    for name in names:
-        _, vout, freq = tables[name]
-        ceiling = float(np.min(vout)) - 0.02
-        start += [math.log(float(np.median(freq))) + 1.0, min(0.5, ceiling - 0.1), 1e-3, 1.5]
-        lower += [-np.inf, 0.0, -5e-3, -3.0]
-        upper += [np.inf, ceiling, 5e-3, 5.0]
-        scale += [1.0, 0.1, 1e-3, 1.0]
+    def cost(alpha):
+        residual, shape, _ = misses(alpha, tables)
+        return float(np.sum((residual + best_curvature(residual, shape) * shape) ** 2))
 
-    def residuals(p):
-        return np.concatenate([
-            model(p[2 + 4 * i:6 + 4 * i], p[0], p[1], tables[name][0], tables[name][1]) - np.log(tables[name][2])
-            for i, name in enumerate(names)])
-
-    result = least_squares(residuals, start, bounds=(lower, upper), x_scale=scale,
-                           xtol=1e-12, ftol=1e-12, gtol=1e-12)
-    if not result.success:
-        raise TableError(f"the fit did not converge: {result.message}")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    alpha, curvature = float(result.x[0]), float(result.x[1])
-    if not ALPHA_RANGE[0] <= alpha <= ALPHA_RANGE[1]:
-        raise TableError(f"ALPHA {alpha:.3f} lies outside {ALPHA_RANGE[0]} to {ALPHA_RANGE[1]}")
+    search = minimize_scalar(cost, bounds=ALPHA_RANGE, method="bounded", options={"xatol": 1e-5})
+    alpha = float(search.x)
+    if not ALPHA_RANGE[0] + 1e-3 < alpha < ALPHA_RANGE[1] - 1e-3:
+        raise TableError(f"ALPHA {alpha:.3f} lies at the edge of {ALPHA_RANGE[0]} to {ALPHA_RANGE[1]}")
+    residual, shape, params = misses(alpha, tables)
+    curvature = best_curvature(residual, shape)
     if not CURVATURE_RANGE[0] <= curvature <= CURVATURE_RANGE[1]:
         raise TableError(f"CURVATURE {curvature:.3g} lies outside {CURVATURE_RANGE[0]:g} to {CURVATURE_RANGE[1]:g}")
+    rms = float(np.sqrt(np.mean((residual + curvature * shape) ** 2)))
     if rms > RMS_LIMIT:
         raise TableError(f"the law misses the table by {100 * rms:.2f}% rms")
-    corners = {name: dict(zip(CORNER_PARAMS, map(float, result.x[2 + 4 * i:6 + 4 * i])))
-               for i, name in enumerate(names)}
+    corners = {name: dict(zip(CORNER_PARAMS, map(float, values))) for name, values in params.items()}
     return alpha, curvature, corners, rms
 
 
 def constants_text(alpha, curvature, corners, rms, count, source, run):
-    lines = [f"# Generated by tools/replica_constants.py from {source}, rows from {FIT_FLOOR_MHZ:g} MHz, {run}. "
-             "Do not edit.",
+    lines = [f"# Generated by tools/replica_constants.py from {source}, rows from {FIT_BAND_MHZ[0]:g} to "
+             f"{FIT_BAND_MHZ[1]:g} MHz, {run}. Do not edit.",
              f"# Fit over {count} runs of {', '.join(sorted(corners))}, rms error {100 * rms:.3f}% of f"]
     for name, params in sorted(corners.items()):
         lines.append(f"# {name}: threshold {params['threshold_27']:.4f} V at 27 C falling "

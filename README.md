@@ -129,7 +129,7 @@ One bench at one corner while designing: `make sim BENCH=loop CORNER=ss_cold`.
 
 Three runs stay out of CI because of their cost. `make replica-char` measures
 the replica ring's frequency against VOUT at -20, 27 and 85 C at every corner
-on the whole chip and refits the trim constants (15 runs a corner, of one to
+on the whole chip and refits the trim constants (18 runs a corner, of one to
 a few minutes of CPU each), `make ring-time` times 1 us of running ring on the whole chip, and
 `make -j4 crossings` runs the short benches at five crossings of the
 specification's ranges outside the locked corners (`doc/crossings.rst`).
