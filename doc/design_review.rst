@@ -110,7 +110,8 @@ Second review of the plan
      - high
      - The procedure stores one alpha-power exponent and one curvature in
        temperature, fitted once over the characterisation of tt, ss_cold and
-       ff_hot, and takes only codes and measured frequencies. An exponent
+       ff_hot with each corner's own parameters taken from 27 and 85 C as on
+       a die, and takes only codes and measured frequencies. An exponent
        fitted at tt alone left ff_hot at 3.06% in CI.
      - trim bench at every corner with the same constants; ``tests/test_trim.py``.
    * - COUNT and VALID keep old values when the replica stops.

@@ -319,7 +319,8 @@ Branch with the stability bench, drift rule and placed trim levels not taken (op
    negative-polarity, top-of-band case, and the cause was not isolated
    among the changes. The planted fault made the iq bench refuse its figure,
    which signoff counts as an error and not as a caught fault. None of it
-   was taken. Its figures otherwise: stability 54.4 degrees at worst, filter
+   was taken. The placed trim levels have since come back with constants
+   fitted down to 1.11 V (Constants that let each corner follow -20 C). Its figures otherwise: stability 54.4 degrees at worst, filter
    corner 0.83 to 1.50 Hz, trim drifts under 0.21 mV at tt and ff_hot. The
    dead core in the step bench is explained under Benches and tools: the
    loop probes alone were enough to make that case's operating point fail.
@@ -440,6 +441,26 @@ Trim constant fitted at one corner
    in temperature than the law allowed. The law now carries a stored
    curvature that is zero at 27 and 85 C, and both constants are fitted
    jointly over the three corners of the characterisation.
+
+Constants that let each corner follow -20 C
+   With the characterisation extended to 1.12 to 1.47 V and the trim's levels
+   placed around each die's range, a joint fit to every row from 100 MHz,
+   with each corner's threshold slope and mobility exponent free over all
+   three temperatures, gave ALPHA = 0.980 and CURVATURE = -3.30e-6. Run on
+   readings interpolated from the table, the procedure then read the ff_hot
+   die again at levels 44 and 53 and chose slope 6, which the table puts at
+   -3.25% at -20 C. The corners' parameters had taken up part of their -20 C
+   rows, which a die's fit never sees. Each corner's parameters now come from
+   its 27 and 85 C rows alone, the curvature from what they miss at -20 C,
+   and only rows from 100 to 300 MHz are fitted. The same check then chose
+   slope 7 (-0.95% at -20 C, -1.90% at 85 C). Table of ``make replica-char``
+   of 2026-12-24, with the check in a one-off script.
+
+Replica summary looked for a run at exactly 1.30 V
+   The first ``make replica-char`` with targets from 1.12 to 1.47 V stopped
+   after the 18 tt runs, because the summary took its CPU figure from the
+   27 C run aimed at 1.30 V and there was none. It now takes the 27 C run
+   nearest 1.30 V. The tt table was kept and the other two corners ran on.
 
 Supply AC source left on in the loop bench
    The shared drivers gave VIN an AC magnitude of 1, so the loop probe's runs

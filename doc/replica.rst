@@ -15,27 +15,26 @@ Characterisation
 ``signoff sim characterise/replica.toml`` at tt, ss_cold and ff_hot (the
 corners' process, supply and R/C models, each at -20, 27 and 85 C). Every run
 is the whole girtrim with its own regulator feeding the ring, loaded by about
-1 mA as in the trim bench. The level code (slope 0) is set for a target VOUT
-of 1.15, 1.25, 1.30, 1.35 or 1.50 V, the state check of every bench (VOUT
-against the design equation, the core current on R_P and its mirrored copy)
-is applied with the ring stopped, EN_REP rises at 20 ns, and the ring is read
-as described under Reading the ring below, at a 50 ps time step.
+1 mA as in the trim bench. The codes are set for a target VOUT of 1.12, 1.19,
+1.26, 1.33, 1.40 or 1.47 V. The first five are levels 42, 47, 52, 57 and 62
+at slope 0. Level 63 gives only 1.414 V, so the 1.47 V runs take a rising
+slope code on levels 61 to 63. The targets cover every VOUT at which a die is
+read or runs, from about 1.14 V (the fast corner, hot) to 1.46 V (the slow
+corner at -20 C). The state check of every bench (VOUT against the design
+equation, the core current on R_P and its mirrored copy) is applied with the
+ring stopped, EN_REP rises at 20 ns, and the ring is read as described under
+Reading the ring below, at a 50 ps time step.
 
-The 45 runs in ``doc/replica_characterisation.csv`` are older than that read.
-They ran the regulator at no load and counted 30 periods after 0.2 us of
-ring. There the ring's current pulled VOUT down by 40 to 70 mV, and the
-regulator, in its low gear, recovered by only a few millivolts a
-microsecond, so VOUT still moved by up to 11 mV across a window. The table
-therefore records the mean VOUT over each window and its drift across it,
-and every figure below is taken against that measured VOUT, not the design
-value. ``make replica-char`` writes the table from the three corner tables,
+The 54 runs in ``doc/replica_characterisation.csv`` come from ``make -j1
+replica-char`` of 2026-12-24 with that read, and all of it is schematic
+simulation with wire loads estimated. Every run was read after the first
+settle of 0.05 us, with VOUT drifting by 0.094 mV at most across its window
+and lying within 0.11 mV of VOUT with the ring stopped. Measured VOUT sits 2.4
+to 6.0 mV below the design equation, so the figures below are taken against
+the measured VOUT. A run took 32 to 123 s of CPU, and a corner 14 to 17
+minutes. ``make replica-char`` writes the table from the three corner tables,
 and the figures below come from the same runs (``summary`` in
-``benches/replica_char.py``). All of it is schematic simulation, with wire
-loads estimated. ``make replica-char`` has not been run again with the
-present read. Two runs with it at tt, aimed at 1.30 V, read 192.16 MHz at
-27 C and 221.63 MHz at 85 C, both at a measured 1.2965 V, within 0.1 mV of
-VOUT with the ring stopped, with drifts of 0.03 mV and about a minute of CPU
-each (schematic, ``benches/replica_char.py --temps 27 85 --targets 1.30``).
+``benches/replica_char.py``).
 
 .. list-table:: Ring frequency at a measured VOUT of 1.30 V
    :header-rows: 1
@@ -48,29 +47,31 @@ each (schematic, ``benches/replica_char.py --temps 27 85 --targets 1.30``).
      - df/dV at 27 C
      - VOUT slope for a flat f
    * - tt
-     - 193.0 MHz
-     - +0.292 %/C
-     - +0.329 %/C
-     - +0.261 %/C
-     - +0.267 %/mV
-     - -1.09 mV/C
+     - 192.9 MHz
+     - +0.300 %/C
+     - +0.341 %/C
+     - +0.266 %/C
+     - +0.277 %/mV
+     - -1.08 mV/C
    * - ss_cold
-     - 144.8 MHz
-     - +0.373 %/C
-     - +0.420 %/C
-     - +0.334 %/C
-     - +0.316 %/mV
-     - -1.18 mV/C
+     - 144.2 MHz
+     - +0.382 %/C
+     - +0.429 %/C
+     - +0.345 %/C
+     - +0.332 %/mV
+     - -1.15 mV/C
    * - ff_hot
-     - 248.1 MHz
-     - +0.195 %/C
-     - +0.238 %/C
-     - +0.159 %/C
-     - +0.222 %/mV
+     - 247.7 MHz
+     - +0.199 %/C
+     - +0.237 %/C
+     - +0.168 %/C
+     - +0.227 %/mV
      - -0.87 mV/C
 
 df/dT is relative to the 27 C frequency, and df/dV is the slope between
-1.25 and 1.35 V of measured VOUT at 27 C.
+1.25 and 1.35 V of measured VOUT at 27 C. Both read the runs at 1.30 V and
+1.30 V plus or minus 50 mV by interpolating log f between the runs on either
+side.
 
 What it means for the trim
 --------------------------
@@ -95,28 +96,178 @@ and m from its two 85 C readings. ALPHA and CURVATURE are stored constants;
 the curvature term is zero at 27 and 85 C, so it leaves a die's fit alone and
 bends only the extrapolation to -20 C and the points between.
 
-``tools/replica_constants.py`` fits the two constants jointly to the rows of
-all three corners from 1.25 V up, each corner with its own K, threshold,
-threshold slope and m, and writes ``girtrim/constants.py``: ALPHA = 1.0885
-and CURVATURE = -3.84e-6 per C squared, 0.26% rms over 36 runs. The rows aimed
-at 1.15 V are left out: there the ss_cold ring runs at 35 to 90 MHz near its
-threshold, and with them in, the joint fit missed by 0.65% rms and 2.0% at
-worst, against 0.26% rms and 0.63% at worst without them. The trim works
-near 200 MHz; only ff_hot at 85 C trims below the fitted rows, at 1.155 V
-against the 1.168 V measured in its lowest fitted row. The procedure takes
-no corner, so the same constants serve every die; the trim over mismatch
-samples is not run yet. Because the constants were fitted over the three
-corners, the trim bench at tt, ss_cold and ff_hot is not an independent
-test of them.
+``tools/replica_constants.py`` fits the two constants to the rows of all
+three corners the way production uses them, and writes
+``girtrim/constants.py``. For a trial ALPHA, each corner's K, threshold,
+threshold slope and m come from its rows at 27 and 85 C alone, as a die's
+come from its readings there. CURVATURE is then the least-squares value for
+what those corner fits miss at -20 C. The curvature shape is zero at 27 and
+85 C, so it enters linearly and moves no corner's fit. ALPHA is searched for
+the smallest misses over every row. The fit gives ALPHA = 1.0275 and
+CURVATURE = -4.39e-6 per C squared, 0.57% rms and 1.95% at worst over 39
+runs. The worst misses are the fast corner's -20 C rows below 1.20 V, where
+no die runs.
 
-A one-off script, not kept in the repository, ran the production fit on
-each corner's 1.25 and 1.35 V rows at 27 and 85 C and compared its -20 C
-prediction with the table's 1.25, 1.30 and 1.35 V rows. The previous
-constant (ALPHA = 1.162 from the tt rows alone, no curvature) predicted
-2.2 to 3.1% high at tt, 1.7 to 2.0% at ss_cold and 2.2 to 2.8% at ff_hot;
-the CI trim bench at ff_hot then read 3.06% against the 2.5% limit. With the
-joint constants the same comparison gives +0.4 to +1.3% at tt, -0.1 to
-+0.5% at ss_cold and +0.4 to +0.9% at ff_hot.
+Only rows from 100 to 300 MHz enter the fit, half to one and a half times
+the trim's target of 200 MHz. Production reads a die between about 150 and
+260 MHz and runs it within a few percent of 200 MHz. Below the band the slow
+corner nears its threshold when cold (31 MHz at 1.11 V and -20 C), and above
+it the fast corner flattens (338 MHz at 1.47 V and 27 C, only 11% above its
+1.40 V run). Neither shape is one the law needs to follow.
+
+The earlier fit let each corner's four parameters follow all three
+temperatures. On the present table, with rows from 100 MHz, it gave
+ALPHA = 0.980 and CURVATURE = -3.30e-6 and a lower 0.43% rms, but each
+corner's threshold slope and m had taken up part of its -20 C rows, which a
+die's fit never sees. A one-off script, not kept in the repository, ran the
+procedure on readings interpolated from the table (log f through the three
+nearest runs) with both pairs of constants. With the earlier fit the fast
+corner chose slope 6, which the table puts at -3.25% at -20 C. With the
+present fit it chose slope 7, at -0.95% at -20 C and -1.90% at 85 C. tt and
+ss_cold chose the same codes with both. The choice at ff_hot is close
+either way, because a straight VOUT leaves that corner bowed by about 1% at
+each end.
+
+The procedure takes no corner, so the same constants serve every die. The
+trim over mismatch samples is not run yet. Because the constants were fitted
+over the three corners, the trim bench at tt, ss_cold and ff_hot is not an
+independent test of them.
+
+Trim procedure
+--------------
+
+``girtrim/trim.py`` reads a die's FREP at slope code 0, where VOUT is 3 VSET
+and flat, in two rounds.
+
+.. list-table:: Readings of one die
+   :header-rows: 1
+
+   * - Round
+     - Temperature
+     - Level codes
+     - Result
+   * - First
+     - 27 C, then 85 C
+     - 50 and 60 (1.229 and 1.371 V)
+     - provisional codes
+   * - Second
+     - 85 C, then 27 C again
+     - two levels placed from the provisional codes
+     - the die's fit and its codes
+
+A level that the second round shares with the first is not read again. From
+the provisional codes the procedure works out the VOUT that the die would run
+at from -20 to 85 C. The lower level is the highest code whose flat VOUT lies
+at or below the lowest of that range, and the upper level the lowest code at
+or above its highest. At tt, for example, level 56 with slope 7 falling runs
+from 1.253 V at 85 C to 1.364 V at -20 C, so the die is read again at levels
+51 (1.243 V) and 60 (1.371 V). Levels closer than 6 codes (86 mV) are
+widened about their middle, because the threshold comes from the ratio of
+the two readings, and two close readings leave it at the mercy of either
+one's error. The die's fit then interpolates the law in VOUT at 27 and 85 C,
+and only the -20 C end is extrapolated, in temperature.
+
+The level is chosen for 200 MHz at 27 C. The level code sets a die's speed
+and the slope code its flatness, and one target keeps every die's readout
+clock near one frequency. 200 MHz is the typical ring near the middle of the
+level code (level 56, 1.314 V), so that the fast corner finds its level lower
+down (level 49) and the slow corner at the top (level 63).
+
+The level search takes the code whose predicted 27 C frequency lies nearest
+the target. A die too slow to reach 200 MHz at level 63 therefore gets level
+63 and runs slower, and a die too fast at level 0 gets level 0 and runs
+faster. Slope and polarity are still chosen for the flattest frequency at
+that level, and freq_track is taken against the die's own 27 C frequency, so
+the flatness does not depend on reaching the target. At the top code the
+placed pair stops at level 63, and the VOUT that the die uses when cold lies
+above its upper reading. At ss_cold, level 63 with slope 6 falling runs at
+1.457 V at -20 C, 42 mV above the top reading, and that end rests on the law
+alone.
+
+The trim bench (``signoff sim signoff/girtrim.toml trim``) runs the
+procedure on the whole chip and then checks the chosen codes at -20, 0, 27,
+55 and 85 C. With the constants above it gave the figures below, from the
+schematic, in run folders ``trim3/trim_tt``, ``trim3/trim_ss_cold`` and
+``trim3/trim_ff_hot``. Every read came after the first settle, with drifts of
+0.086 mV at most.
+
+.. list-table:: Trim bench with placed levels
+   :header-rows: 1
+
+   * - Corner
+     - Levels read again
+     - Codes (level, slope, polarity)
+     - Predicted
+     - freq_track
+     - f at 27 C
+   * - tt
+     - 51 and 60
+     - 56, 7, falling
+     - 0.99%
+     - 0.72%
+     - 198.98 MHz
+   * - ss_cold
+     - 57 and 63
+     - 63, 6, falling
+     - 1.55%
+     - 0.52%
+     - 198.83 MHz
+   * - ff_hot
+     - 44 and 53
+     - 49, 7, falling
+     - 1.72%
+     - 1.92%
+     - 197.03 MHz
+
+The codes are the ones that the first reading alone would have chosen, so
+freq_track is where it stood. What moved is the prediction at 85 C, where
+the fast corner runs below the first reading's levels. The table below puts
+the check runs' deviations from 27 C beside the law's prediction from the
+placed levels and from levels 50 and 60, both worked out from the same
+bench's readings.
+
+.. list-table:: Deviation from 27 C, measured and predicted
+   :header-rows: 1
+
+   * - Corner
+     - 85 C measured
+     - 85 C, placed
+     - 85 C, 50 and 60
+     - -20 C measured
+     - -20 C, placed
+     - -20 C, 50 and 60
+   * - tt
+     - -0.72%
+     - -0.44%
+     - -0.55%
+     - -0.09%
+     - -0.99%
+     - -0.88%
+   * - ss_cold
+     - -0.11%
+     - +0.11%
+     - +0.17%
+     - -0.45%
+     - -1.55%
+     - -1.57%
+   * - ff_hot
+     - -1.91%
+     - -1.72%
+     - -1.14%
+     - -0.93%
+     - +0.24%
+     - -0.31%
+
+At 85 C the placed levels bring the fast corner's prediction from 0.77 to
+0.19 points of the measurement. At -20 C, which no reading reaches, the law
+misses by about 1 point at every corner, high at ff_hot and low at tt and
+ss_cold, because one stored curvature serves all three. The margins are
+small. At ff_hot the procedure predicted 1.72% for slope 7 against 2.02% for
+slope 6, and at ss_cold 1.55% for slope 6 against 1.81% for slope 7.
+
+The bench reads at most 13 whole-chip runs in place of 9, four for each
+round of readings and five checks. At tt the two rounds share level 60, so
+it reads 11.
 
 Reading the ring
 ----------------
@@ -203,8 +354,9 @@ Simulation cost
 
 The whole chip with a running ring costs about 11 ms of CPU a time point. One
 microsecond of ring at 27 C, 1.30 V and tt took 331 s of CPU (340 s of wall
-time) in ``make ring-time``; the characterisation runs give 210 to 324 s a
-microsecond over the corners. This is why the ring runs only in final windows
+time) in ``make ring-time``; the characterisation's 27 C runs nearest 1.30 V
+give 301 to 504 s a microsecond over the corners, where the short window
+makes the time before the ring starts count for more. This is why the ring runs only in final windows
 of a few hundred nanoseconds in the benches, and why the characterisation
 stays out of CI.
 
@@ -219,13 +371,19 @@ bench at tt, and the whole-chip time points. A whole-chip point took 16 to
    * - Bench
      - Earlier read
      - Present read
-   * - trim (9 whole-chip runs)
+   * - trim (9 whole-chip runs, levels 50 and 60 only)
      - 31.0 min, 106,100 points
      - 7.8 min, 22,800 points
+   * - trim (11 whole-chip runs, placed levels)
+     -
+     - 7.7 min, 28,200 points
    * - system (6 cold starts)
      - 16.1 min, 53,200 points
      - 7.4 min, 26,600 points
 
-The trim bench took 7.5 minutes at ss_cold and 7.4 at ff_hot. A bench runs
+With levels 50 and 60 only, the trim bench took 7.5 minutes at ss_cold and
+7.4 at ff_hot. With the placed levels it takes 13 whole-chip runs at both,
+11.0 and 10.4 minutes and 33,900 and 32,600 points (run folders
+``trim3/trim_ss_cold`` and ``trim3/trim_ff_hot``). A bench runs
 its ngspice runs two at a time by default, and its ``--jobs`` option in
 ``signoff/girtrim.toml`` sets the count.

@@ -153,9 +153,9 @@ VOUT of 1.30 V):
 
 | Corner | f at 27 C | df/dT, -20 to 85 C | df/dV at 27 C |
 |---|---|---|---|
-| tt | 193.0 MHz | +0.292 %/C | +0.267 %/mV |
-| ss_cold | 144.8 MHz | +0.373 %/C | +0.316 %/mV |
-| ff_hot | 248.1 MHz | +0.195 %/C | +0.222 %/mV |
+| tt | 192.9 MHz | +0.300 %/C | +0.277 %/mV |
+| ss_cold | 144.2 MHz | +0.382 %/C | +0.332 %/mV |
+| ff_hot | 247.7 MHz | +0.199 %/C | +0.227 %/mV |
 
 `doc/replica.rst` has the method and the rest of the figures. One microsecond
 of running ring on the whole chip (tt, 27 C, 1.30 V, 50 ps step) took 331 s of
