@@ -14,7 +14,7 @@ from girtrim import design, figures, spice  # noqa: E402
 from girtrim.measure import MeasurementError  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
-TARGETS = (1.15, 1.25, 1.30, 1.35, 1.50)
+TARGETS = (1.12, 1.19, 1.26, 1.33, 1.40, 1.47)
 NOMINAL_VOUT = 1.30
 
 TREP = 20e-9
@@ -155,7 +155,8 @@ def summary(rows):
     below, above = (at_vout(rows, design.TEMP_NOMINAL, NOMINAL_VOUT + sign * delta) for sign in (-1, 1))
     df_dv = 100 * (above - below) / (2e3 * delta) / nominal
     df_dt = 100 * (hot - cold) / (TEMPS[-1] - TEMPS[0]) / nominal
-    ring = [row for row in rows if row["temp_c"] == design.TEMP_NOMINAL and row["target_v"] == NOMINAL_VOUT]
+    ring = sorted((row for row in rows if row["temp_c"] == design.TEMP_NOMINAL),
+                  key=lambda row: abs(row["target_v"] - NOMINAL_VOUT))
     return {
         "freq_1v30_27c_mhz": nominal,
         "df_dt_pct_per_c": df_dt,
@@ -212,7 +213,7 @@ def main():
     if failed:
         print(f"{len(failed)} of {len(jobs)} runs failed", file=sys.stderr)
         return 1
-    if set(args.temps) != set(TEMPS) or not {NOMINAL_VOUT - 0.05, NOMINAL_VOUT, NOMINAL_VOUT + 0.05} <= set(args.targets):
+    if set(args.temps) != set(TEMPS) or min(args.targets) > NOMINAL_VOUT - 0.05 or max(args.targets) < NOMINAL_VOUT + 0.05:
         return 0
     try:
         figures_found = summary(rows)

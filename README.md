@@ -130,7 +130,7 @@ One bench at one corner while designing: `make sim BENCH=loop CORNER=ss_cold`.
 
 Three runs stay out of CI because of their cost. `make replica-char` measures
 the replica ring's frequency against VOUT at -20, 27 and 85 C at every corner
-on the whole chip and refits the trim constants (15 runs a corner, of one to
+on the whole chip and refits the trim constants (18 runs a corner, of one to
 a few minutes of CPU each), `make ring-time` times 1 us of running ring on the whole chip, and
 `make -j4 crossings` runs the short benches at five crossings of the
 specification's ranges outside the locked corners (`doc/crossings.rst`).
@@ -154,9 +154,9 @@ VOUT of 1.30 V):
 
 | Corner | f at 27 C | df/dT, -20 to 85 C | df/dV at 27 C |
 |---|---|---|---|
-| tt | 193.0 MHz | +0.292 %/C | +0.267 %/mV |
-| ss_cold | 144.8 MHz | +0.373 %/C | +0.316 %/mV |
-| ff_hot | 248.1 MHz | +0.195 %/C | +0.222 %/mV |
+| tt | 192.9 MHz | +0.300 %/C | +0.277 %/mV |
+| ss_cold | 144.2 MHz | +0.382 %/C | +0.332 %/mV |
+| ff_hot | 247.7 MHz | +0.199 %/C | +0.227 %/mV |
 
 `doc/replica.rst` has the method and the rest of the figures. One microsecond
 of running ring on the whole chip (tt, 27 C, 1.30 V, 50 ps step) took 331 s of
