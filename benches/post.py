@@ -68,17 +68,40 @@ def iq(folder, temp_c):
 
 
 def loop(folder, temp_c):
-    margins, crossings, signs = [], [], []
+    margins, crossings, signs, boosts = [], [], [], []
     for tag in ("pos", "neg"):
         if not state_ok(folder, tag, temp_c):
             return None
-        freq, (driven, returned) = read_complex(folder / f"loopv_{tag}.txt", 2)
-        _, (probe,) = read_complex(folder / f"loopi_{tag}.txt", 1)
-        ugf, margin = phase_margin(freq, loop_gain(driven, returned, probe))
+        ugf, margin = phase_margin(*tian(folder, "loop", tag))
         margins.append(margin)
         crossings.append(ugf)
         signs.append(values(folder / f"sign_{tag}.txt")["sign_gain"])
-    return {"pm_deg": min(margins), "ugf_mhz": min(crossings) / 1e6, "sign_gain": min(signs)}
+        boosts.append(figures.largest_gain(tian(folder, "boost", tag)[1]))
+    return {"pm_deg": min(margins), "ugf_mhz": min(crossings) / 1e6, "sign_gain": min(signs),
+            "boost_gain": max(boosts)}
+
+
+def loop_sweep(folder, temp_c):
+    if not state_ok(folder, "neg", temp_c):
+        return None
+    ugf, margin = phase_margin(*tian(folder, "loop", "neg"))
+    return {"pm_deg": margin, "ugf_mhz": ugf / 1e6, "boost_gain": figures.largest_gain(tian(folder, "boost", "neg")[1])}
+
+
+def tian(folder, name, tag):
+    """Frequencies and loop gain at one probe, from its voltage and current injections."""
+    freq, (driven, returned) = read_complex(folder / f"{name}v_{tag}.txt", 2)
+    probe_freq, (probe,) = read_complex(folder / f"{name}i_{tag}.txt", 1)
+    if not np.array_equal(freq, probe_freq):
+        raise MeasurementError(f"{name} ({tag}): the two injections differ in frequency")
+    return freq, loop_gain(driven, returned, probe)
+
+
+def ramp(folder, temp_c):
+    if not state_ok(folder, "ramp", temp_c):
+        return None
+    _, (load, vout) = read_columns(folder / "ramp.txt", 2)
+    return {"step_mv": figures.load_ramp_step(load, vout) * 1e3}
 
 
 def stability(folder, temp_c):
@@ -148,7 +171,7 @@ HOLD = figures.SPAN_HOLD
 HOLDS = 32 * figures.SETTING_HOLDS
 
 
-BENCHES = {"noise": noise, "psrr": psrr, "step": step, "iq": iq, "loop": loop,
+BENCHES = {"noise": noise, "psrr": psrr, "step": step, "iq": iq, "loop": loop, "loop_sweep": loop_sweep, "ramp": ramp,
            "stability": stability, "startup": startup, "vspan": vspan, "filter": filter_corner}
 
 

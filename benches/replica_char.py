@@ -27,7 +27,7 @@ COLUMNS = ("corner", "temp_c", "target_v", "level", "slope", "negative", "vout_d
 
 # The regulator carries the trim bench's load of about 1 mA and the ring's
 # stand-in, so the ring is read as the trim bench reads it. At no load the
-# amplifier stays in its low gear, where VOUT recovers from a disturbance by
+# amplifier runs on its smallest bias, where VOUT recovers from a disturbance by
 # only a few millivolts a microsecond.
 BODY = """\
 .include benches/fixture.spice

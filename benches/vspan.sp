@@ -2,7 +2,7 @@
 * One transient walks through the codes, so that each setting starts from the
 * last one instead of a fresh operating point. Every setting of slope and
 * polarity gets 19 holds of 8 us: the lowest level once unread, because VOUT
-* climbs from level 0 at the low gear's slew for most of a hold, then 16 levels
+* climbs from level 0 at the no-load slew for most of a hold, then 16 levels
 * around the band at no load, the top one of them again at 3 mA (1 us edges),
 * and level 0 at no load. The high end is taken from that 3 mA hold.
 .param ramp=0 tdel=1u tramp=1u trep=1

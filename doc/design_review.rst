@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no
 part in it and saw only the specification and the plan. A second review of
 the plan, also by reading alone, added six cases. When the error amplifier's
 continuous boost gave way to a stepped bias, that change was reviewed by
-reading and by short block runs. Each row gives the case that
+reading and by short block runs, and the stepped bias has since given way to
+a continuous boost again (last section). Each row gives the case that
 failed, its severity, what was done, and the test or run that covers it. A
 cover marked *pending* names a part that is not built yet and stands in
 ``signoff/pending``.
@@ -128,10 +129,11 @@ Second review of the plan
 Review of the stepped amplifier bias
 ------------------------------------
 
-The error amplifier now steps its tail and folding sinks in three gears,
-set by two comparators with hysteresis on the sense current, in place of
-the plan's continuous boost. The cases below come from a block bench of the
-amplifier with an ideal divider, bias and VSET.
+The error amplifier stepped its tail and folding sinks in three gears, set
+by two comparators with hysteresis on the sense current. The cases below
+came from a block bench of the amplifier with an ideal divider, bias and
+VSET. The gears are gone now, so every row points at the continuous bias
+that replaced them and at the test that covers the case today.
 
 .. list-table::
    :header-rows: 1
@@ -141,51 +143,76 @@ amplifier with an ideal divider, bias and VSET.
      - Severity
      - Fix
      - Covered by
-   * - The sink switches take the raw comparator nodes, so between about
-       0.105 and 0.124 mA the sinks get a partial, continuous boost. The
-       margin falls to 43 degrees and the loop gain crosses 0 dB three
+   * - The sink switches took the raw comparator nodes, so between about
+       0.105 and 0.124 mA the sinks got a partial, continuous boost. The
+       margin fell to 43 degrees and the loop gain crossed 0 dB three
        times.
      - high
-     - Not fixed. Switches driven from the regenerated logic gave 61 to 64
-       degrees across the band in the block bench, but that version failed
-       in the whole chip (a BSIM4 parameter stop at ss and a dead power-up at
-       tt) and was not taken.
-     - Loop bench across the band in 2.5 uA steps, pending.
-   * - The low gear's 1 uA tail against 4.5 uA branches gives a large
-       offset, so VOUT moves by about 25 mV rms between gears on one die.
-       In 3 of 12 mismatch draws VOUT at no load rose by 39 mV.
+     - Gone with the gears. The boost is continuous at every load, and its
+       own loop is measured.
+     - Rows phase_margin and boost_loop_gain at 0, 0.1, 1 and 3 mA, and
+       ``make pm-sweep`` at 25 loads.
+   * - The low gear's 1 uA tail against 4.5 uA branches gave a large
+       offset, so VOUT moved by about 25 mV rms between gears on one die.
      - high
-     - Not fixed. A 4 uA low-gear tail cut the step to 2 mV but left 43
-       degrees at ff_hot.
-     - vspan rows with mismatch; VOUT per forced gear with mismatch, pending.
-   * - Load steps from idle are slow: 0 to 3 mA with 1 us edges undershoots
+     - Tail and sinks in one ratio at every load, 2 uA of tail against
+       5.3 uA branches at no load, pfet_01v8 load mirror in ten units a
+       side.
+     - vspan rows with mismatch.
+   * - Load steps from idle were slow: 0 to 3 mA with 1 us edges undershot
        270 mV at tt. The specified 0.5 to 3 mA step gives 40 mV.
      - medium
-     - Not fixed. A gear raised by the error itself would help.
+     - Not fixed. The boost follows the load from about 0.3 mA.
      - step bench at the specified step; a 0 to 3 mA step bench, pending.
-   * - Each gear change kicks VOUT by about 20 mV, more with mismatch, because
-       BP has no pull-up and F1 and F2 settle at different speeds.
+   * - Each gear change kicked VOUT by about 20 mV.
      - medium
-     - Not fixed.
-     - Slow load ramp through both thresholds, pending.
-   * - The rated loads of 0.1 and 1 mA sit inside the hysteresis bands.
+     - Gone with the gears.
+     - Row load_ramp: at most 1 mV over any 10 uA of a 0 to 3 mA ramp.
+   * - The rated loads of 0.1 and 1 mA sat inside the hysteresis bands.
      - medium
-     - Every operating point is now the state after VIN steps up with the
-       load in place, so the gear is the one a power-up reaches.
-     - Loop bench at 0, 0.1, 1 and 3 mA. Both edges of each band with the
-       gear forced, pending.
-   * - The block bench gives 41 to 44 degrees in high gear, against 47 to 62
+     - Gone with the gears.
+     - Loop bench at 0, 0.1, 1 and 3 mA, ``make pm-sweep``.
+   * - The block bench gave 41 to 44 degrees in high gear, against 47 to 62
        degrees in the whole-chip bench.
      - medium
-     - Not settled. The whole-chip bench carries the real divider, bias and
-       wire loads.
-     - Loop bench at 3 mA (row phase_margin).
-   * - PSRR at 100 kHz is about 26 dB in low gear.
+     - The loop bench now breaks the loop at GATE, where every loop of the
+       regulator passes.
+     - Loop bench (row phase_margin).
+   * - PSRR at 100 kHz was about 26 dB in low gear.
      - low
-     - The specified row at 3 mA gives 32 to 44 dB.
+     - The specified row at 3 mA holds it.
      - psrr bench at 3 mA.
-   * - Ripple at the comparators, chatter on a slow load, start-up, the low
-       gear's current and the high gear's noise held in the block runs.
-     - none
-     - None needed.
-     - iq bench, startup bench, noise bench.
+
+Review of the continuous bias
+-----------------------------
+
+The bias is a boost from the sense copy again, now with tail and sinks in
+one ratio and a threshold above the no-load sense current. The cases below
+came from block runs of the amplifier and from the whole-chip benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the regulation loop opened at the pass device's drain, the boost
+       loop stays closed with a gain above one, and the return ratio starts
+       at -180 degrees. The margin cannot be read there.
+     - high
+     - The loop bench breaks the loop at GATE.
+     - Loop bench (row phase_margin).
+   * - A continuous boost closes a loop from GATE through the sense copy and
+       the bias back to GATE.
+     - high
+     - Tail and sinks in one ratio, so only mismatch and the drain voltages
+       unbalance the output. Threshold of one IBP unit against two copies.
+     - Row boost_loop_gain at 0, 0.1, 1 and 3 mA with the regulation loop
+       closed.
+   * - VOUT lags a load ramp by about its slope over C w_u^2, so a fast ramp
+       reads the loop's speed at no load instead of the bias.
+     - low
+     - The ramp bench rises by 0.3 uA a microsecond.
+     - Row load_ramp.

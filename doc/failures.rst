@@ -166,7 +166,7 @@ Load mirror short of headroom at light load
    of 0.17 V, and its output conductance made most of the systematic offset.
    At L 4 it keeps 0.3 to 0.45 V.
 
-Continuous boost in place of the gears cut the margin to 21 degrees (open)
+Continuous boost in place of the gears cut the margin to 21 degrees
    A first return to a continuous boost (24 copies of the sense diode
    against one IBP unit as the threshold, the excess drawn from a boost
    diode that runs 8 tail and 2 sink-reference units, limited by 6 IBN
@@ -180,7 +180,62 @@ Continuous boost in place of the gears cut the margin to 21 degrees (open)
    of the lost margin was not found, so the gears stay in the design for
    now. Schematic, loop bench at the three corners, on a branch that was
    not taken. The next attempt sets the threshold above the no-load sense
-   current at every corner and looks at the boost path's own poles.
+   current at every corner and looks at the boost path's own poles. The
+   third attempt, below, replaced the gears.
+
+Loop probe at the pass device's drain cannot read a boosted amplifier
+   With the continuous boost, the loop bench's probe between the pass
+   device's drain and VOUT gave a return ratio that starts near -180
+   degrees at 10 Hz (-169 at ss_cold, 0.1 mA) and rises toward -90 by
+   1 kHz, so the margin could not be read at 0.1, 1 and 3 mA at ss_cold and
+   at 1 and 3 mA at ff_hot. Opening the regulation loop there leaves the
+   boost loop (GATE, sense copy, boost diode, tail and sinks, GATE) closed
+   around the amplifier's full output resistance, where its gain is well
+   above one, and that puts a right-half-plane pole into the ratio. The
+   probe now sits at GATE, between the amplifier and the pass device,
+   where the divider, Cc and boost loops all pass and are all opened. In
+   the block bench the stepped design reads the same at both places (74.1
+   against 74.2 degrees at tt, no load, 45.7 against 45.8 at ss_cold, 3 mA),
+   except at tt, 0.1 mA (59.7 at GATE, 65.6 at the drain), which lies in
+   the band where its comparator nodes had small-signal gain. Schematic,
+   loop bench runs c1_loop_ss_cold and c1_loop_ff_hot (drain probe) and
+   c2_loop_ss_cold, c2_loop_ff_hot and c2_loop_tt (GATE probe).
+
+Continuous boost, third attempt
+   The bias is a boost from the sense copy again. Two sense copies draw
+   against one IBP unit in the boost diode, so the boost starts near
+   0.3 mA, above the no-load sense current at every corner, and the excess
+   feeds eight tail and four reference units, the same 2:1 as the two base
+   tail units and the one base reference unit on IBP. Tail and sinks
+   therefore stay in one ratio at every load. The reference diode has four
+   units against 24 sinks a side, which keeps the sinks at 12 uA a unit at
+   3 mA. At 3 mA the tail carries 63 to 73 uA against 69.5 uA in the old top
+   gear, and the branches 180 to 205 uA, four times the old 45 uA. The
+   cascode bias now takes IBN directly, which drops the two IBP units that
+   fed it. Phase margin at GATE reads 59.6 to 75.8 degrees at ss_cold and
+   53.9 to 77.1 at ff_hot over 0, 0.1, 1 and 3 mA (47.3 was the worst of
+   the gears, at ss_cold, 3 mA), and the boost loop gain with the
+   regulation loop closed stays at or below 0.072. A base tail of 4 uA
+   gave 40 degrees at ff_hot and no load in the block bench, and 2 uA gives
+   54. Schematic, loop bench runs c2_loop_ss_cold and c2_loop_ff_hot.
+
+Load mirror cascode in triode at full boost
+   With the lvt load mirror, the pfet cascode over it left saturation at
+   ff_hot and 3 mA (V_DS 0.10 V below V_DSAT), because the cascode bias
+   collapses to about 0 V at full boost and the lvt mirror's V_SG of 0.73 V
+   leaves no room above it. VOUT then moved by 4 to 6 mV between no load
+   and 3 mA. A pfet_01v8 mirror keeps both devices saturated with 0.11 V or
+   more at every corner, and VOUT stays within 1 mV over the loads in the
+   block bench.
+
+Load ramp read the loop's speed at no load
+   At 10 uA a microsecond, VOUT fell by 12.5 mV where the ramp starts (the
+   stepped design by 18 mV on the same deck), because at no load VOUT lags
+   a ramp in proportion to its slope. The ramp bench now rises by 0.1 uA a
+   microsecond after a 400 us hold, which also lets the PTAT filter's
+   bypass open at ss_cold; at 0.1 uA a microsecond after a 20 us hold the
+   still-settling state read 1.88 mV there. Schematic, ramp bench runs
+   c2_ramp_tt, c3_ramp_ss_cold and c4_ramp_ss_cold.
 
 PSRR lost at 1.71 V and 85 C (open)
    At the crossings of 1.71 V and 85 C the psrr row reads 14.1 dB (ff, low

@@ -142,6 +142,43 @@ def undershoot(time, vout, step_time):
     return float(before - vout[time >= step_time].min())
 
 
+def load_ramp_step(load, vout, width=10e-6, full=3e-3):
+    """Largest span of VOUT over any width of load on a rising load ramp.
+
+    load and vout are samples of one transient, with the load rising from
+    about zero to at least full. The record is read from the last sample
+    before the load leaves zero, so the settling of the hold ahead of the
+    ramp is not counted. Each sample opens a window reaching width further
+    along the load, and the figure is the largest max - min of VOUT inside
+    a window.
+    """
+    load, vout = _finite_arrays(load, vout)
+    rising = np.nonzero(load > 1e-6 * full)[0]
+    if rising.size:
+        start = max(rising[0] - 1, 0)
+        load, vout = load[start:], vout[start:]
+    if load.size < 3 or np.any(np.diff(load) < -1e-6 * full):
+        raise MeasurementError("the load does not rise through the record")
+    if load[0] > 0.01 * full or load[-1] < 0.99 * full:
+        raise MeasurementError(f"the load spans {load[0]:.3g} to {load[-1]:.3g} A, not 0 to {full:g} A")
+    if np.any(np.diff(load) > 0.5 * width):
+        raise MeasurementError("the load moves by more than half a window between samples")
+    ends = np.searchsorted(load, load + width, side="right")
+    worst = 0.0
+    for start, end in zip(range(load.size), ends):
+        window = vout[start:end]
+        worst = max(worst, float(window.max() - window.min()))
+    return worst
+
+
+def largest_gain(gain):
+    """Largest magnitude of a loop gain over its sweep."""
+    gain = np.asarray(gain, dtype=complex)
+    if gain.ndim != 1 or gain.size == 0 or not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop gain is empty or holds NaN or infinite values")
+    return float(np.abs(gain).max())
+
+
 def settle_time(time, signal, start, tolerance=0.02, tail=0.2):
     """Time after start until the signal stays within tolerance of its final value."""
     time, signal = _finite_arrays(time, signal)

@@ -23,7 +23,7 @@ runs faster when hot at 1.30 V, so the trim normally picks the falling slope
  ptat_core ─► vptat ─► filter ─► v2i ─┬─► slope_dac ─┤  └──────────────┘    ├─ fb_divider (R1 to FB, R2 to VSS)
   (1:8 pnp)  (about 1 V) (0.8-1.5 Hz)│   SLOPE, SLOPE_NEG  sinks and sources at FB
  VREF ─► v2i_flat ───────────────────┘                                        └─► ring (VOUT) ─► level_shifter ─► FREP (VIN)
- ptat_core ─► bias ─► error_amp tail and folding, stepped in three gears by the sense current
+ ptat_core ─► bias ─► error_amp tail and folding, boosted in proportion by the sense current
 ```
 
 ## Results
@@ -127,12 +127,14 @@ bench, both polarities at -20, 27 and 85 C) runs with:
 
 One bench at one corner while designing: `make sim BENCH=loop CORNER=ss_cold`.
 
-Three runs stay out of CI because of their cost. `make replica-char` measures
+Four runs stay out of CI because of their cost. `make replica-char` measures
 the replica ring's frequency against VOUT at -20, 27 and 85 C at every corner
 on the whole chip and refits the trim constants (15 runs a corner, of one to
-a few minutes of CPU each), `make ring-time` times 1 us of running ring on the whole chip, and
+a few minutes of CPU each), `make ring-time` times 1 us of running ring on the whole chip,
 `make -j4 crossings` runs the short benches at five crossings of the
-specification's ranges outside the locked corners (`doc/crossings.rst`).
+specification's ranges outside the locked corners (`doc/crossings.rst`), and
+`make pm-sweep` reads the loop's phase margin and the amplifier's boost loop
+gain at 25 loads from 0 to 3 mA at every corner (`doc/loop_sweep.rst`).
 
 ## Planted faults
 
