@@ -162,7 +162,8 @@ that replaced them and at the test that covers the case today.
    * - Load steps from idle were slow: 0 to 3 mA with 1 us edges undershot
        270 mV at tt. The specified 0.5 to 3 mA step gives 40 mV.
      - medium
-     - Not fixed. The boost follows the load from about 0.3 mA.
+     - Not fixed. The boost follows the load from about 0.3 mA, and the
+       specified step now undershoots 28.4 mV at ss_cold.
      - step bench at the specified step; a 0 to 3 mA step bench, pending.
    * - Each gear change kicked VOUT by about 20 mV.
      - medium
@@ -209,10 +210,16 @@ came from block runs of the amplifier and from the whole-chip benches.
      - high
      - Tail and sinks in one ratio, so only mismatch and the drain voltages
        unbalance the output. Threshold of one IBP unit against two copies.
+       The gain reads at most 0.072 at 3 mA.
      - Row boost_loop_gain at 0, 0.1, 1 and 3 mA with the regulation loop
        closed.
+   * - Sinks at 2.7 times the old top gear's current raise the output noise.
+     - medium
+     - Not fixed. The noise row reads 150.0 uVrms at worst (tt) against
+       144.9 with the gears.
+     - noise bench; pending.
    * - VOUT lags a load ramp by about its slope over C w_u^2, so a fast ramp
        reads the loop's speed at no load instead of the bias.
      - low
-     - The ramp bench rises by 0.3 uA a microsecond.
+     - The ramp bench rises by 0.1 uA a microsecond after a 400 us hold.
      - Row load_ramp.

@@ -212,12 +212,41 @@ Continuous boost, third attempt
    3 mA. At 3 mA the tail carries 63 to 73 uA against 69.5 uA in the old top
    gear, and the branches 180 to 205 uA, four times the old 45 uA. The
    cascode bias now takes IBN directly, which drops the two IBP units that
-   fed it. Phase margin at GATE reads 59.6 to 75.8 degrees at ss_cold and
-   53.9 to 77.1 at ff_hot over 0, 0.1, 1 and 3 mA (47.3 was the worst of
-   the gears, at ss_cold, 3 mA), and the boost loop gain with the
-   regulation loop closed stays at or below 0.072. A base tail of 4 uA
-   gave 40 degrees at ff_hot and no load in the block bench, and 2 uA gives
-   54. Schematic, loop bench runs c2_loop_ss_cold and c2_loop_ff_hot.
+   fed it. Over 0, 0.1, 1 and 3 mA the phase margin at GATE reads 62.6 to
+   78.9 degrees at tt, 59.6 to 75.8 at ss_cold and 53.9 to 81.8 at ff_hot
+   (47.3 was the worst of the gears, at ss_cold, 3 mA), so the aim of 55
+   is missed by 1.1 degrees at ff_hot with no load, in the falling
+   polarity. The boost loop gain with the regulation loop closed stays at
+   or below 0.072. The undershoot reads 32.2, 28.4 and 37.3 mV at tt,
+   ss_cold and ff_hot (42.7 at worst before), PSRR 46.2, 42.7 and 32.3 dB
+   (31.9 at worst before) and the quiescent current 88.9 uA at tt (89.6). A base tail of 4 uA gave 40 degrees at ff_hot and no load in the
+   block bench, and 2 uA gives 54. Schematic, loop runs c2_loop_tt,
+   c2_loop_ss_cold and c2_loop_ff_hot, step, psrr and iq runs c5_step_*,
+   c5_psrr_* and c5_iq_tt.
+
+Output noise up with the larger sinks (open)
+   The noise row reads 150.0, 149.2 and 143.4 uVrms at tt, ss_cold and
+   ff_hot, against 143.5, 144.9 and 136.4 with the gears.
+   Tail and sinks in one ratio put 215 uA in each sink bank at 3 mA against
+   70 uA of tail, where the top gear had 80 uA, so the sinks' thermal
+   noise grows with their gm, and the ten-unit pfet_01v8 load mirror at
+   200 uA adds flicker. In the block bench the amplifier's share rose from
+   37 to 60 uVrms. Sinks of W 32 L 16 and a mirror of W 40 L 4 bring it to
+   43 uVrms there, but cost 2 degrees at ff_hot with no load and 2 to 11
+   degrees at 3 mA (block bench at GATE), and were not taken for lack of
+   time to run the whole chip again. Schematic, noise runs c5_noise_tt,
+   c5_noise_ss_cold and c5_noise_ff_hot.
+
+Offset of the low gear
+   With 1 uA of tail against 4.5 uA branches and an lvt load mirror of one
+   W 20 L 2 device a side, 20 mismatch draws of the amplifier alone (block
+   bench, tt, no load) spread VOUT by 33.3 mV rms, 69.7 mV at most. The
+   lvt mirror's threshold mismatch (10.9 mV um against 5.9 for pfet_01v8)
+   times the branch current over the input pair's gm made most of it. With
+   2 uA of tail against 5.3 uA branches, ten pfet_01v8 mirror units a side
+   and 24 sink units a side, the same draws give 7.0 mV rms, 14.2 mV at
+   most. Schematic, block bench with the kit's mismatch switch, seeds 1 to
+   20.
 
 Load mirror cascode in triode at full boost
    With the lvt load mirror, the pfet cascode over it left saturation at

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l14 lab=IBN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l15 lab=IBN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l17 lab=VSS}
-T {IBN diode, cascode bias; L 10 keeps the sinks 40 mV clear at ss, -20 C} 60 -20 0 0 0.2 0.2 {}
+T {IBN diode for the cascodes, L 10 keeps the sinks 40 mV clear at ss, -20 C} 60 -20 0 0 0.2 0.2 {}
 T {load boost} 400 -300 0 0 0.3 0.3 {}
 T {The tail and the sinks' reference take two parts from IBP and eight parts from the boost diode, both 2:1, so the branch currents stay in one ratio to the tail at every load.} 400 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M20
@@ -211,6 +211,7 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=l72 lab=X1}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l73 lab=IBN}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l74 lab=F1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l75 lab=VSS}
+T {four units for 200 uA at 3 mA} 1660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M46[3:0]
 L=0.25
 W=40
@@ -234,7 +235,7 @@ C {devices/lab_pin.sym} 2020 -170 0 1 {name=l80 lab=Y1}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l81 lab=X1}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l82 lab=VIN}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l83 lab=VIN}
-T {pfet_01v8: lvt left the cascode no room at ff, 85 C; ten units for the offset} 2060 -220 0 0 0.2 0.2 {}
+T {pfet_01v8, as lvt left the cascode no room at ff, 85 C. Ten units a side for the offset} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M51[9:0]
 L=2
 W=20
@@ -257,6 +258,7 @@ C {devices/lab_pin.sym} 2020 230 0 1 {name=l88 lab=X1}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l89 lab=VBP}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l90 lab=Y1}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l91 lab=VIN}
+T {twelve units for 200 uA at 3 mA} 2060 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M53[11:0]
 L=0.5
 W=10
