@@ -456,6 +456,21 @@ Constants that let each corner follow -20 C
    slope 7 (-0.95% at -20 C, -1.90% at 85 C). Table of ``make replica-char``
    of 2026-12-24, with the check in a one-off script.
 
+Trim at ff, 1.71 V, 85 C (open)
+   At the ff_hot_low crossing (ff, 1.71 V, low passives) the trim bench read
+   freq_track 2.58% against 2.5, with the 85 C check 2.58% below 27 C against
+   a prediction of 1.36% from the placed levels (0.61% from levels 50 and
+   60). The procedure chose the same codes as at ff_hot (level 49, slope 7,
+   falling), and its readings at slope 0 matched ff_hot within 0.6%. With the
+   slope code set, VOUT at 85 C sat 11.0 mV below the design equation against
+   7.1 mV at ff_hot, while at slope 0 both sat 5.3 mV below. The slope DAC's
+   falling lift is thus about 4 mV too large at the low supply when hot, and
+   a procedure that reads only at slope 0 cannot see it. A reading with the
+   provisional codes at 85 C, or a DAC that keeps its lift at 1.71 V, is the
+   next step. Schematic, run folder trim3/trim_x_ff_hot_low. ff_high_rc read
+   1.99%, ss_low_rc 0.29% and ss_cold_typrc 0.63% (trim3/trim_x_ff_high_rc,
+   trim3/trim_x_ss_low_rc, trim3/trim_x_ss_cold_typrc).
+
 Replica summary looked for a run at exactly 1.30 V
    The first ``make replica-char`` with targets from 1.12 to 1.47 V stopped
    after the 18 tt runs, because the summary took its CPU figure from the

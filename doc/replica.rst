@@ -265,6 +265,53 @@ ss_cold, because one stored curvature serves all three. The margins are
 small. At ff_hot the procedure predicted 1.72% for slope 7 against 2.02% for
 slope 6, and at ss_cold 1.55% for slope 6 against 1.81% for slope 7.
 
+The same bench was run once at four crossings of the specification's ranges
+outside the locked corners (``signoff sim signoff/crossings.toml trim``,
+schematic, run folders ``trim3/trim_x_`` and the crossing's name). Each
+crossing took the codes of its locked neighbour.
+
+.. list-table:: Trim bench at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Codes
+     - 85 C, measured
+     - 85 C, placed
+     - 85 C, 50 and 60
+     - freq_track
+   * - ff_hot_low (ff, 1.71 V, low passives)
+     - 49, 7, falling
+     - -2.58%
+     - -1.36%
+     - -0.61%
+     - 2.58%
+   * - ff_high_rc (ff, 1.80 V, high passives)
+     - 49, 7, falling
+     - -1.99%
+     - -1.66%
+     - -1.08%
+     - 1.99%
+   * - ss_low_rc (ss, 1.80 V, low passives)
+     - 63, 6, falling
+     - -0.16%
+     - +0.20%
+     - +0.17%
+     - 0.29%
+   * - ss_cold_typrc (ss, 1.71 V, typical passives)
+     - 63, 6, falling
+     - +0.07%
+     - +0.23%
+     - +0.24%
+     - 0.63%
+
+At ff_hot_low the placed levels halve the 85 C prediction's error, but the
+row is still missed. The readings at slope 0 agree with ff_hot within 0.6%
+and their VOUT within 1.2 mV. With slope 7 falling, however, VOUT at 85 C
+sits 11.0 mV below the design equation against 7.1 mV at ff_hot and 5.3 mV
+at slope 0, and those 3.9 mV take about 1% off the 85 C frequency. The
+procedure reads only at slope 0, so it cannot see the slope DAC's error at
+the low supply (Design failures, Trim at ff, 1.71 V).
+
 The bench reads at most 13 whole-chip runs in place of 9, four for each
 round of readings and five checks. At tt the two rounds share level 60, so
 it reads 11.
