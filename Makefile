@@ -115,16 +115,11 @@ build/crossings/%.log: $(NETLISTS) $(VENV) $(CROSSING_CONFIG) $(CONFIG)
 	  --out build/crossings/$* > $@.part 2>&1 || { tail -n 20 $@.part; exit 1; }
 	mv $@.part $@
 
-# phase margin and boost loop gain at 25 loads from 0 to 3 mA at every corner, in the falling
-# polarity, out of CI (75 runs of about 40 s of CPU each); each run's figures end its post.log
-PM_LOADS := 0 1.25e-4 2.5e-4 3.75e-4 5e-4 6.25e-4 7.5e-4 8.75e-4 1e-3 1.125e-3 1.25e-3 1.375e-3 1.5e-3 \
-  1.625e-3 1.75e-3 1.875e-3 2e-3 2.125e-3 2.25e-3 2.375e-3 2.5e-3 2.625e-3 2.75e-3 2.875e-3 3e-3
-comma := ,
-space := $(subst ,, )
-
+# phase margin at 25 loads from 0 to 3 mA at every corner, in the falling polarity, out of CI
+# (one run a corner of about 25 minutes of CPU); the table comes from
+# tools/pm_sweep_table.py build/pm_sweep
 pm-sweep: netlists $(VENV)
-	signoff sim characterise/loop_sweep.toml loop_sweep --corner tt,ss_cold,ff_hot \
-	  --at iload=$(subst $(space),$(comma),$(strip $(PM_LOADS))) -j 2 --out build/pm_sweep
+	signoff sim characterise/loop_sweep.toml loop_sweep --corner tt,ss_cold,ff_hot -j 2 --out build/pm_sweep
 
 clean:
 	rm -rf build

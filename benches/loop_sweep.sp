@@ -1,39 +1,39 @@
-* loop gain of the regulator and of the amplifier's boost loop at iload, falling slope at 1.30 V only
-.param lev=55 slp=15 neg=1 ramp=0 tdel=1u tramp=1u trep=1
+* loop gain of the regulator at 25 loads from 0 to 3 mA, falling slope at 1.30 V
+.param lev=55 slp=15 neg=1 ramp=0 tdel=1u tramp=1u trep=1 iload=0
 .include benches/loop_circuit.spice
 
 .control
 set num_threads=1
 
-* the state 150 us after VIN steps up from zero, as in the loop bench
+* One power-up transient, then each load's operating point from the last one's,
+* which costs a twentieth of a power-up a load. Every state is checked in post.
 optran 0 0 0 100n 150u 0
-op
-let lev = 55
-let slp = 15
-let neg = 1
-let vout = v(vout)
-let vrp = v(xcore.b) - v(xcore.e2)
-let vpt = v(xslope.vptat)
-let ru = -1/i(vru)
-print lev slp neg vout vrp vpt ru > $inputdir/state_neg.txt
+let index = 0
+foreach load 0 125u 250u 375u 500u 625u 750u 875u 1m 1.125m 1.25m 1.375m 1.5m 1.625m 1.75m 1.875m 2m 2.125m 2.25m 2.375m 2.5m 2.625m 2.75m 2.875m 3m
+  set tag = $&index
+  alter iload dc = $load
+  op
+  let lev = 55
+  let slp = 15
+  let neg = 1
+  let vout = v(vout)
+  let vrp = v(xcore.b) - v(xcore.e2)
+  let vpt = v(xslope.vptat)
+  let ru = -1/i(vru)
+  let load = @iload[dc]
+  print lev slp neg vout vrp vpt ru load > $inputdir/state_{$tag}.txt
 
-* regulation loop at GATE, then the boost loop, each from a voltage and a current injection
-alter vprobe acmag = 1
-ac dec 20 10 100meg
-wrdata $inputdir/loopv_neg.txt v(gamp) v(gate)
-alter vprobe acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 100meg
-wrdata $inputdir/loopi_neg.txt i(vprobe)
-alter iinj acmag = 0
-alter v.xamp.vloop acmag = 1
-ac dec 20 10 100meg
-wrdata $inputdir/boostv_neg.txt v(xamp.q) v(xamp.qg)
-alter v.xamp.vloop acmag = 0
-alter iboost acmag = 1
-ac dec 20 10 100meg
-wrdata $inputdir/boosti_neg.txt i(v.xamp.vloop)
-alter iboost acmag = 0
+  * regulation loop at GATE from a voltage and a current injection, 10 points a decade
+  alter vprobe acmag = 1
+  ac dec 10 100 100meg
+  wrdata $inputdir/loopv_{$tag}.txt v(gamp) v(gate)
+  alter vprobe acmag = 0
+  alter iinj acmag = 1
+  ac dec 10 100 100meg
+  wrdata $inputdir/loopi_{$tag}.txt i(vprobe)
+  alter iinj acmag = 0
+  let index = index + 1
+end
 rusage all
 .endc
 .end

@@ -82,10 +82,20 @@ def loop(folder, temp_c):
 
 
 def loop_sweep(folder, temp_c):
-    if not state_ok(folder, "neg", temp_c):
-        return None
-    ugf, margin = phase_margin(*tian(folder, "loop", "neg"))
-    return {"pm_deg": margin, "ugf_mhz": ugf / 1e6, "boost_gain": figures.largest_gain(tian(folder, "boost", "neg")[1])}
+    result = {}
+    for index in range(SWEEP_LOADS):
+        tag = str(index)
+        if not state_ok(folder, tag, temp_c):
+            continue
+        ugf, margin = phase_margin(*tian(folder, "loop", tag))
+        result[f"load_ma_{tag}"] = values(folder / f"state_{tag}.txt")["load"] * 1e3
+        result[f"pm_deg_{tag}"] = margin
+        result[f"ugf_mhz_{tag}"] = ugf / 1e6
+    return result or None
+
+
+# loads of the sweep deck, 0 to 3 mA in steps of 0.125 mA
+SWEEP_LOADS = 25
 
 
 def tian(folder, name, tag):

@@ -248,6 +248,19 @@ Offset of the low gear
    most. Schematic, block bench with the kit's mismatch switch, seeds 1 to
    20.
 
+Output range with mismatch after the continuous bias (open)
+   With the continuous bias every one of the 10 mismatch samples at tt
+   passes its state check (4 stopped there with the gears). The offset of
+   amplifier, ladder and divider at slope 0 and no load reads 8.3 mV rms
+   over the samples, 15.4 mV at most. vout_low_mismatch (1.204 V at worst)
+   and vout_monotonic_mismatch (13.65 mV) are met. In samples 6 and 8 the
+   falling slope 12 to 15 leaves the top level at 3 mA 25.6 to 28.9 mV
+   under the design value, because the slope DAC's own mismatch at slope
+   15 (about -15 and -23 mV) adds to offsets of -14.2 and -9.9 mV, so
+   vout_high_mismatch has no figure there. Sample 10 steps by 17.04 mV from
+   level 0 to 1 at rising slope 15, against 14.5 to 14.7 mV in the others,
+   and its cause was not found. Schematic, vspan run c6_vspan_mm.
+
 Load mirror cascode in triode at full boost
    With the lvt load mirror, the pfet cascode over it left saturation at
    ff_hot and 3 mA (V_DS 0.10 V below V_DSAT), because the cascode bias
@@ -263,8 +276,9 @@ Load ramp read the loop's speed at no load
    a ramp in proportion to its slope. The ramp bench now rises by 0.1 uA a
    microsecond after a 400 us hold, which also lets the PTAT filter's
    bypass open at ss_cold; at 0.1 uA a microsecond after a 20 us hold the
-   still-settling state read 1.88 mV there. Schematic, ramp bench runs
-   c2_ramp_tt, c3_ramp_ss_cold and c4_ramp_ss_cold.
+   still-settling state read 1.88 mV there. The row load_ramp now reads
+   0.18, 0.25 and 0.16 mV at tt, ss_cold and ff_hot. Schematic, ramp bench
+   runs c2_ramp_tt, c3_ramp_ss_cold, c4_ramp_ss_cold and c7_ramp_*.
 
 PSRR lost at 1.71 V and 85 C (open)
    At the crossings of 1.71 V and 85 C the psrr row reads 14.1 dB (ff, low

@@ -1,44 +1,44 @@
-"""Table of phase margin and boost loop gain from a make pm-sweep run."""
+"""Table of phase margin from a make pm-sweep run."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-FIGURES = ("pm_deg", "ugf_mhz", "boost_gain")
-FOLDER = re.compile(r"^(?P<corner>\w+?)_iload_(?P<load>[0-9.e+-]+)$")
+FIGURE = re.compile(r"^(?P<name>load_ma|pm_deg|ugf_mhz)_(?P<index>\d+) = (?P<value>\S+)$")
 
 
 def read_runs(root):
-    """Figures of every run under root/spec/loop_sweep, keyed by (corner, load in A)."""
+    """Figures of every corner's run under root/spec/loop_sweep, keyed by (corner, load in mA)."""
     runs = {}
     for post in sorted(Path(root, "spec", "loop_sweep").glob("*/post.log")):
-        found = FOLDER.match(post.parent.name)
-        if not found:
-            raise ValueError(f"unexpected run folder {post.parent.name}")
-        figures = {}
+        corner = post.parent.name
+        by_index = {}
         for line in post.read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if name in FIGURES:
-                figures[name] = float(value)
-        runs[found["corner"], float(found["load"])] = figures
+            found = FIGURE.match(line.strip())
+            if found:
+                by_index.setdefault(int(found["index"]), {})[found["name"]] = float(found["value"])
+        for index, figures in by_index.items():
+            if "load_ma" not in figures:
+                raise ValueError(f"{post}: load {index} has figures but no load")
+            runs[corner, round(figures.pop("load_ma"), 6)] = figures
     if not runs:
         raise ValueError(f"no runs under {root}")
     return runs
 
 
 def table(runs, corners):
-    """reStructuredText list-table, one row a load, margin and boost gain for each corner."""
+    """reStructuredText list-table, one row a load, margin and crossing for each corner."""
     loads = sorted({load for _, load in runs})
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Load (mA)"]
-    lines += [f"     - {corner} PM (deg)\n     - {corner} boost gain" for corner in corners]
+    lines += [f"     - {corner} PM (deg)\n     - {corner} crossing (MHz)" for corner in corners]
     for load in loads:
-        lines.append(f"   * - {load * 1e3:.3f}")
+        lines.append(f"   * - {load:.3f}")
         for corner in corners:
             figures = runs.get((corner, load), {})
             margin = f"{figures['pm_deg']:.1f}" if "pm_deg" in figures else "no figure"
-            boost = f"{figures['boost_gain']:.3f}" if "boost_gain" in figures else "no figure"
-            lines.append(f"     - {margin}\n     - {boost}")
+            crossing = f"{figures['ugf_mhz']:.2f}" if "ugf_mhz" in figures else "no figure"
+            lines.append(f"     - {margin}\n     - {crossing}")
     return "\n".join(lines) + "\n"
 
 

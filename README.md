@@ -133,8 +133,8 @@ on the whole chip and refits the trim constants (15 runs a corner, of one to
 a few minutes of CPU each), `make ring-time` times 1 us of running ring on the whole chip,
 `make -j4 crossings` runs the short benches at five crossings of the
 specification's ranges outside the locked corners (`doc/crossings.rst`), and
-`make pm-sweep` reads the loop's phase margin and the amplifier's boost loop
-gain at 25 loads from 0 to 3 mA at every corner (`doc/loop_sweep.rst`).
+`make pm-sweep` reads the loop's phase margin at 25 loads from 0 to 3 mA at
+every corner (`doc/loop_sweep.rst`).
 
 ## Planted faults
 
