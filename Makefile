@@ -66,13 +66,13 @@ check: test layout
 	signoff run $(CONFIG)
 
 # whole chip at the typical corner
-typical: netlists $(VENV)
+typical: netlists $(VENV) layout
 	signoff sim $(CONFIG) system --corner tt
 
 # one bench at one corner: make sim BENCH=loop CORNER=tt
 BENCH ?= system
 CORNER ?= tt
-sim: netlists $(VENV)
+sim: netlists $(VENV) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # replica frequency on the whole chip, then ALPHA and CURVATURE from the rows of all three corners. A corner takes 15 runs of
@@ -105,7 +105,7 @@ CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS)
 crossings: $(CROSSING_LOGS)
 	@grep -h '^row ' $(CROSSING_LOGS)
 
-build/crossings/%.log: $(NETLISTS) $(VENV) $(CROSSING_CONFIG) $(CONFIG)
+build/crossings/%.log: $(NETLISTS) $(VENV) $(LAYOUTS) $(CROSSING_CONFIG) $(CONFIG)
 	@mkdir -p $(dir $@)
 	signoff sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 	  --out build/crossings/$* > $@.part 2>&1 || { tail -n 20 $@.part; exit 1; }
