@@ -15,11 +15,11 @@ C {devices/iopin.sym} -200 -120 0 0 {name=io7 lab=IBP}
 C {devices/iopin.sym} -200 -90 0 0 {name=io8 lab=IBN}
 C {devices/iopin.sym} -200 -60 0 0 {name=io9 lab=ISENSE}
 T {bias inputs} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M0[1:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M0
 L=1
 W=20
 nf=2
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=IBP}
@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l19 lab=ISENSE}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l21 lab=VSS}
 T {ISENSE diode} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MCQ[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MCQ
 L=2
 W=1
 nf=1
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l22 lab=Q}
@@ -94,11 +94,11 @@ C {devices/vsource.sym} 600 600 0 0 {name=Vloop value=0}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l34 lab=QG}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l35 lab=Q}
 T {tail and input pair} 800 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M30[1:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M30
 L=1
 W=20
 nf=2
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=TAIL}
@@ -106,11 +106,11 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l37 lab=IBP}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l38 lab=VIN}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l39 lab=VIN}
 T {base tail, 2 uA} 860 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M31[7:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M31
 L=1
 W=20
 nf=2
-mult=1
+mult=8
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l40 lab=TAIL}
@@ -118,11 +118,11 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l41 lab=QG}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l42 lab=VIN}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l43 lab=VIN}
 T {boost tail, up to 70 uA at 3 mA} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M32[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M32
 L=0.35
 W=100
 nf=5
-mult=1
+mult=4
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l44 lab=F1}
@@ -130,11 +130,11 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l45 lab=INP}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l46 lab=TAIL}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l47 lab=TAIL}
 T {weak inversion, Vsg 0.97 V at ss, -20 C} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M33[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M33
 L=0.35
 W=100
 nf=5
-mult=1
+mult=4
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l48 lab=F2}
@@ -154,11 +154,11 @@ C {devices/lab_pin.sym} 1180 -200 0 0 {name=l53 lab=IBP}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l54 lab=VIN}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l55 lab=VIN}
 T {base reference} 1260 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M41[3:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M41
 L=1
 W=20
 nf=2
-mult=1
+mult=4
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l56 lab=NS}
@@ -166,22 +166,22 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l57 lab=QG}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l58 lab=VIN}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l59 lab=VIN}
 T {boost reference} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M42[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M42
 L=8
 W=16
 nf=1
-mult=1
+mult=4
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l60 lab=NS}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l61 lab=NS}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M43[23:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M43
 L=8
 W=16
 nf=1
-mult=1
+mult=24
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l64 lab=F1}
@@ -189,22 +189,22 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l65 lab=NS}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l67 lab=VSS}
 T {six sinks a reference unit: 12 uA a unit at 3 mA keeps them saturated} 1260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M44[23:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M44
 L=8
 W=16
 nf=1
-mult=1
+mult=24
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l68 lab=F2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l69 lab=NS}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l71 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M45[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M45
 L=0.25
 W=40
 nf=8
-mult=1
+mult=4
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l72 lab=X1}
@@ -212,11 +212,11 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l73 lab=IBN}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l74 lab=F1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l75 lab=VSS}
 T {four units for 200 uA at 3 mA} 1660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M46[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M46
 L=0.25
 W=40
 nf=8
-mult=1
+mult=4
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l76 lab=GATE}
@@ -224,11 +224,11 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l77 lab=IBN}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l78 lab=F2}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l79 lab=VSS}
 T {load mirror} 2000 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M50[9:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M50
 L=2
 W=20
 nf=2
-mult=1
+mult=10
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l80 lab=Y1}
@@ -236,22 +236,22 @@ C {devices/lab_pin.sym} 1980 -200 0 0 {name=l81 lab=X1}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l82 lab=VIN}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l83 lab=VIN}
 T {pfet_01v8, as lvt left the cascode no room at ff, 85 C. Ten units a side for the offset} 2060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M51[9:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M51
 L=2
 W=20
 nf=2
-mult=1
+mult=10
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l84 lab=Y2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l85 lab=X1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l86 lab=VIN}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l87 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=M52[11:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=M52
 L=0.5
 W=10
 nf=2
-mult=1
+mult=12
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l88 lab=X1}
@@ -259,11 +259,11 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l89 lab=VBP}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l90 lab=Y1}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l91 lab=VIN}
 T {twelve units for 200 uA at 3 mA} 2060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M53[11:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M53
 L=0.5
 W=10
 nf=2
-mult=1
+mult=12
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l92 lab=GATE}

@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 320 -70 0 0 {name=p46 lab=VSS}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=p47 lab=VSS}
 
 T {sink reference: 6 units copied from PGV, or from PGF when SLOPE_NEG is high} 400 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 0 {name=MRP[5:0] W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 0 {name=MRP W=6 L=12 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -470 0 0 {name=p48 lab=YRP}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=p49 lab=PGV}
 C {devices/lab_pin.sym} 520 -530 0 0 {name=p50 lab=VIN}
 C {devices/lab_pin.sym} 520 -500 0 0 {name=p51 lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=MRF[5:0] W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -500 0 0 {name=MRF W=6 L=12 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=p52 lab=YRF}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=p53 lab=PGF}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=p54 lab=VIN}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=p61 lab=SLOPE_NEG}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=p62 lab=RD}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=p63 lab=VSS}
 T {reference, 6 sink units, drain held at FB by the amplifier below} 560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MREF[5:0] W=14 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MREF W=14 L=14 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -280 0 0 {name=p64 lab=RD}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=p65 lab=NG}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=p66 lab=VSS}
