@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 1320 -570 0 0 {name=l80 lab=ATAIL}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l81 lab=VIN}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l82 lab=PGV}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l83 lab=VIN}
-T {two more units while the line is bypassed, so NG slews the line in about 10 us} 1500 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MATB[1:0] W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {four more units while the line is bypassed, so NG slews the line in about 10 us} 1500 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MATB[3:0] W=6 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l84 lab=ATB}
 C {devices/lab_pin.sym} 1520 -630 0 0 {name=l85 lab=VIN}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l86 lab=PGV}
@@ -161,18 +161,18 @@ C {devices/lab_pin.sym} 520 180 0 0 {name=l112 lab=NGL}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l113 lab=NG}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l115 lab=NG}
-T {bypass, in its own p-well on NG: a pfet at a Vsg of NG took over 300 us to charge the line at ss_cold. L 20 keeps about 100 kohm in series, so the bypassed line costs the drain amplifier no margin.} 540 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MBN W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bypass, in its own p-well on NG: a pfet at a Vsg of NG took over 300 us to charge the line at ss_cold} 540 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MBN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l116 lab=NGL}
 C {devices/lab_pin.sym} 720 180 0 0 {name=l117 lab=NG}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l118 lab=BYP}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l119 lab=NG}
-T {50 pF: kT/C reaches VOUT with the lift times gm/I of the sinks} 890 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=CNL[9:0] W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 pF: kT/C reaches VOUT with the lift times gm/I of the sinks} 890 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=CNL[19:0] W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l120 lab=NGL}
 C {devices/lab_pin.sym} 900 180 0 0 {name=l121 lab=VSS}
 T {NG rises by about 8 mV a volt as VSET falls, and the line alone would follow a level change only over seconds. VSETB moves against VSET, and this cap, near that fraction of the line, moves NGL with it at once.} 890 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CK W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CK W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l122 lab=NGL}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l123 lab=VSETB}
 T {binary sinks, 15 units of lvt W 20 L 20. The kit gives them about 1.2 times the shot noise against 1.45 for nfet_01v8 W 14 L 14, and they still hold their current at FB = 0.17 V} 1100 0 0 0 0.2 0.2 {}
