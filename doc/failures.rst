@@ -303,7 +303,11 @@ Steered units on filtered lines, third noise attempt
    is what is left, so the next step down is one set of units for the negative
    polarity or a lower R1. The quiescent current reads 95.1 uA at tt, against
    89.6 for the first cut (run noise3/f_iq_tt). The dump follower reads 84.9,
-   86.2 and 82.4 degrees at tt, ss_cold and ff_hot (stability runs below).
+   86.2 and 82.4 degrees at tt, ss_cold and ff_hot (stability runs below). The
+   trim bench reads 0.64, 0.50 and 1.87% at tt, ss_cold and ff_hot (runs
+   noise3/f_trim_tt, noise3/f_trim_ss_cold and noise3/f_trim_ff_hot), the step
+   bench 40.7, 43.6 and 44.8 mV and the PSRR bench 38.3, 37.1 and 39.7 dB
+   (runs noise3/f_step_* and noise3/f_psrr_*).
 
 Line bypass through a pfet at the line's own level
    The sinks' line sits near 0.5 V, so a pfet bypass had only NG as its Vsg.
@@ -371,16 +375,16 @@ Drain amplifier short of margin while its line is bypassed (open)
 DAC line bypass opened during a slow VIN ramp (open)
    The DAC's timer discharges its cap from a sink copy as soon as the
    reference carries any current, and on a 1 ms VIN ramp that is far faster
-   than the ramp lifts the cap, so the line bypasses open while VIN, the
-   core and the converters are still rising. The lines then hold wrong gate
+   than the ramp lifts the cap, so the line bypasses open while VIN, the core
+   and the converters are still rising. The lines then hold wrong gate
    voltages for their time constants of seconds. The start-up bench's state
-   check at the end of the 1 ms ramp (SLOPE_NEG high, level 55, slope 15)
-   read VOUT 1.2060 V against 1.3000 at tt and 0.4466 V against 1.1696 at
-   ff_hot, so the core's settling row gave no figure there (runs
-   noise3/f_startup_tt and noise3/f_startup_ff_hot). ss_cold and the 1 us
-   ramps pass. The timer must hold its cap at VIN until VIN is up, as the
-   PTAT filter's timer does with its supply detectors, or take the PTAT
-   filter's own release. That is not built.
+   check at the end of the 1 ms ramp (SLOPE_NEG high, level 55, slope 15) read
+   VOUT 1.2060 V against 1.3000 at tt and 0.4466 V against 1.1696 at ff_hot,
+   so the core's settling row gave no figure there (runs noise3/f_startup_tt
+   and noise3/f_startup_ff_hot). ss_cold and the 1 us ramps pass. The timer
+   must hold its cap at VIN until VIN is up, as the PTAT filter's timer does
+   with its supply detectors, or take the PTAT filter's own release. That is
+   not built.
 
 Sinks 1 to 4% short of their reference
    The nfet sinks sit at FB (0.17 to 0.47 V) while their diode reference sat
