@@ -236,3 +236,96 @@ came from block runs of the amplifier and from the whole-chip benches.
      - low
      - The ramp bench rises by 0.1 uA a microsecond after a 400 us hold.
      - Row load_ramp.
+
+Review of the first cut
+-----------------------
+
+The first cut was read at its first review from its schematics, its decks,
+the waveforms of a clean-clone CI run and short runs of the ring alone, and
+the revised plan was then worked by hand by one reviewer with no part in it.
+The rows below give each finding with what was done and the test or run that
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11: The stepped amplifier bias kicks VOUT by about 20 mV at each gear
+       change, and with mismatch the gears' offsets differ by about 25 mV
+       rms, so a clock-ring load near a threshold changes the frequency
+       between the trim temperatures.
+     - high
+     - The gears and their comparators are gone. Two sense copies against one
+       IBP unit feed a boost diode that drives 8 tail and 4 sink-reference
+       units over a base of 2 and 1, so tail and sinks keep one ratio at
+       every load, and the boost starts near 0.3 mA, above the no-load
+       sense current at every corner.
+     - Rows load_ramp (0.16 to 0.25 mV) and boost_loop_gain (at most 0.072),
+       phase_margin at four loads, ``make pm-sweep`` at 25 loads
+       (``doc/loop_sweep.rst``), and the output-range rows with mismatch,
+       of which vout_high_mismatch and vout_step_mismatch stay pending.
+   * - 12: A fixed bias cannot hold the no-load phase margin within the
+       quiescent budget.
+     - medium
+     - The fixed bias was not tried again. The continuous boost keeps 2 uA of tail at no load and reaches 63 to
+       73 uA at 3 mA.
+     - phase_margin at 0 mA and iq, every corner.
+   * - 13: The noise of the DAC's own reference reaches FB after the
+       converters' filters, and the noise read 136 to 144 uVrms against 80.
+     - high
+     - The sinks' gate line is filtered after the DAC's reference and drain
+       amplifier (100 pF behind a pfet of about 60 Gohm), the sources' line
+       too (25 pF), and the sinks are lvt units of W 20 L 20. The noise row
+       reads 63.9 to 64.2 uVrms with the stepped amplifier and 76.0 at tt and
+       78.4 at ff_hot with the continuous one, whose own share grew.
+     - noise row at slope 15, both polarities, every corner.
+   * - 14: A code change dumps gate charge on a filtered line, which would
+       lift it by about 35 mV and drop VOUT by about 90 mV for tens of ms.
+     - high
+     - Every unit conducts all the time, and the code only steers its drain
+       between FB and a node that a follower holds at VSET (sinks) or VSS
+       (sources). A 1.8 pF capacitor from a reversed tap moves the sink line
+       with the level code.
+     - The vspan walk, which refuses a run in which the PTAT filter's
+       bypass conducted, and its ten mismatch samples.
+   * - 15: The trim bench read the ring while VOUT still drifted by 1.0 to
+       1.5 mV over the counting window.
+     - high
+     - Until EN_REP rises, a stand-in sized from a short ring-alone run draws
+       the ring's current from VOUT. The ring is then counted over 10 periods
+       from 0.05 us (0.3 us on a retry), and a window in which VOUT drifts by
+       more than 0.3 mV is refused with that reason.
+     - trim, system and replica benches; ``tests/test_ring_read.py``.
+   * - 16: The core's forcing amplifier, the converter OTAs and the DAC's
+       drain amplifier had no stability row.
+     - medium
+     - Each loop has a 0 V break, and the converters' gate capacitors and
+       the DAC's Miller MIM were enlarged. The core's break now sits in the
+       level above the drawn core, so the chip can simulate the extracted
+       core.
+     - stability bench, locked row aux_loops_pm at every corner.
+   * - 17: The CPU table was two to four times short.
+     - medium
+     - Ten periods a window, the ring run only in final windows, PWL sources
+       in the output-range walk, the tap selector's idle pfets removed, and
+       parallel units simulated as one instance with mult (752 to 451 MOS
+       instances in the chip).
+     - The CPU table and CI time in the README, from the logs of the
+       clean-clone CI run (``tools/cpu_table.py``).
+   * - 18: ``make typical`` stopped on a fresh clone because nothing created
+       the Python environment.
+     - medium
+     - Both README commands build the environment and the netlists they need.
+     - ``make typical`` on a fresh clone with an empty HOME, run beside CI.
+   * - 19: The regulator's phase margin had 2 degrees to spare (47.3 at
+       ss_cold and 3 mA).
+     - medium
+     - The loop is now probed at GATE, where every loop of the regulator
+       passes. The worst margin is 53.9 degrees (ff_hot, no load), 1.1
+       degrees short of the aim.
+     - phase_margin at four loads and every corner, and the 25-load sweep
+       outside CI. The drawn amplifier is pending.
