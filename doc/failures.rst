@@ -224,7 +224,7 @@ Continuous boost, third attempt
    c2_loop_ss_cold and c2_loop_ff_hot, step, psrr and iq runs c5_step_*,
    c5_psrr_* and c5_iq_tt.
 
-Output noise up with the larger sinks (open)
+Output noise up with the larger sinks
    The noise row reads 150.0, 149.2 and 143.4 uVrms at tt, ss_cold and
    ff_hot, against 143.5, 144.9 and 136.4 with the gears.
    Tail and sinks in one ratio put 215 uA in each sink bank at 3 mA against
@@ -235,7 +235,36 @@ Output noise up with the larger sinks (open)
    43 uVrms there, but cost 2 degrees at ff_hot with no load and 2 to 11
    degrees at 3 mA (block bench at GATE), and were not taken for lack of
    time to run the whole chip again. Schematic, noise runs c5_noise_tt,
-   c5_noise_ss_cold and c5_noise_ff_hot.
+   c5_noise_ss_cold and c5_noise_ff_hot. They are now taken (below).
+
+Larger sinks and load mirror on the whole chip
+   With the rebuilt slope DAC the noise row read 76.0 uVrms at tt (run
+   a0_noise_tt), too close to 80. A .noise run of the same deck at tt with
+   a summary for every device (run pd_tt, rising slope, 70.6 uVrms in all)
+   gave the amplifier 48.8 uVrms against 56.8 for the setpoint. Each sink
+   bank gave 25.4 uVrms (20.2 flicker, 15.4 thermal), each half of the load
+   mirror 20.7 (18.7 flicker) and each input device 10.7. We therefore
+   took the sinks, their reference and the cascode bias device to W 32 L 16
+   and the load mirror to W 40 L 4, at the same W/L and unit counts, so the
+   currents stay as they were and mostly the flicker noise falls. The noise row now reads 68.5, 66.9 and 70.5 uVrms at tt, ss_cold
+   and ff_hot. Phase margin at GATE reads 60.1 to 69.1 degrees at ss_cold
+   and 51.6 to 70.9 at ff_hot, the worst still at ff_hot with no load
+   (53.9 before). The boost loop gain rises to 0.146 at ff_hot and 3 mA
+   (0.072 in run c2_loop_ff_hot), for a cause not yet looked into.
+   Schematic, runs a1_noise_*, a1_loop_*, a1_ramp_*, a1_step_*, a1_psrr_*
+   and a1_iq_tt.
+
+Step and ramp benches unsettled at ss_cold (open)
+   At ss_cold the step and ramp benches refuse their figures at the state
+   check, because VOUT at falling slope 15 has not settled when the 150 us
+   start ends (1.5675 V against 1.4914 V on the step bench's top level,
+   1.5110 V against 1.4057 V on the ramp bench). The same decks with the
+   previous sink and mirror sizes read 1.5717 V and 1.5042 V, so the
+   settling comes with the rebuilt slope DAC and not with the amplifier.
+   On the ramp bench VOUT reaches 1.4006 V within the 400 us hold.
+   Schematic, runs a1_step_ss_cold, a1_ramp_ss_cold, b0_step_ss_cold and
+   b0_ramp_ss_cold (the last two are the run decks with the previous
+   sizes put back into the amplifier).
 
 Offset of the low gear
    With 1 uA of tail against 4.5 uA branches and an lvt load mirror of one

@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l58 lab=VIN}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l59 lab=VIN}
 T {boost reference} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M42
-L=8
-W=16
+L=16
+W=32
 nf=1
 mult=4
 model=nfet_01v8
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l61 lab=NS}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l63 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M43
-L=8
-W=16
+L=16
+W=32
 nf=1
 mult=24
 model=nfet_01v8
@@ -188,10 +188,10 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l64 lab=F1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l65 lab=NS}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l67 lab=VSS}
-T {six sinks a reference unit: 12 uA a unit at 3 mA keeps them saturated} 1260 380 0 0 0.2 0.2 {}
+T {six sinks a reference unit: 12 uA a unit at 3 mA keeps them saturated. W 32 L 16 for flicker noise} 1260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M44
-L=8
-W=16
+L=16
+W=32
 nf=1
 mult=24
 model=nfet_01v8
@@ -225,8 +225,8 @@ C {devices/lab_pin.sym} 1620 630 0 1 {name=l78 lab=F2}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l79 lab=VSS}
 T {load mirror} 2000 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M50
-L=2
-W=20
+L=4
+W=40
 nf=2
 mult=10
 model=pfet_01v8
@@ -235,10 +235,10 @@ C {devices/lab_pin.sym} 2020 -170 0 1 {name=l80 lab=Y1}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l81 lab=X1}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l82 lab=VIN}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l83 lab=VIN}
-T {pfet_01v8, as lvt left the cascode no room at ff, 85 C. Ten units a side for the offset} 2060 -220 0 0 0.2 0.2 {}
+T {pfet_01v8, as lvt left the cascode no room at ff, 85 C. Ten units a side for the offset, W 40 L 4 for flicker noise} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M51
-L=2
-W=20
+L=4
+W=40
 nf=2
 mult=10
 model=pfet_01v8
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 2420 -230 0 1 {name=l98 lab=VIN}
 C {devices/lab_pin.sym} 2420 -200 0 1 {name=l99 lab=VIN}
 T {cascode bias} 2460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M55
-L=8
-W=16
+L=16
+W=32
 nf=1
 mult=1
 model=nfet_01v8
