@@ -246,13 +246,23 @@ Larger sinks and load mirror on the whole chip
    mirror 20.7 (18.7 flicker) and each input device 10.7. We therefore
    took the sinks, their reference and the cascode bias device to W 32 L 16
    and the load mirror to W 40 L 4, at the same W/L and unit counts, so the
-   currents stay as they were and mostly the flicker noise falls. The noise row now reads 68.5, 66.9 and 70.5 uVrms at tt, ss_cold
-   and ff_hot. Phase margin at GATE reads 60.1 to 69.1 degrees at ss_cold
-   and 51.6 to 70.9 at ff_hot, the worst still at ff_hot with no load
-   (53.9 before). The boost loop gain rises to 0.146 at ff_hot and 3 mA
-   (0.072 in run c2_loop_ff_hot), for a cause not yet looked into.
-   Schematic, runs a1_noise_*, a1_loop_*, a1_ramp_*, a1_step_*, a1_psrr_*
-   and a1_iq_tt.
+   currents stay as they were and mostly the flicker noise falls.
+
+   The noise row now reads 68.5, 66.9 and 70.5 uVrms at tt, ss_cold and
+   ff_hot. Over 0, 0.1, 1 and 3 mA the phase margin at GATE reads 61.2 to
+   68.0 degrees at tt, 60.1 to 69.1 at ss_cold and 51.6 to 70.9 at ff_hot,
+   the worst still at ff_hot with no load (53.9 before). The boost loop
+   gain rises to 0.146 at ff_hot and 3 mA (0.072 in run c2_loop_ff_hot),
+   for a cause not yet looked into. load_ramp reads 0.18 and 0.16 mV at tt
+   and ff_hot. PSRR reads 42.1, 41.8 and 42.2 dB at tt, ss_cold and
+   ff_hot, and the quiescent current 94.4 uA at tt.
+
+   The undershoot reads 46.8 mV at tt and 57.2 mV at ff_hot, where the run
+   deck with the previous sizes put back reads 40.1 mV (run b0_step_ff_hot).
+   It stays under 150 mV. We have not checked whether the sink reference
+   node, which now carries four times the gate area and so follows the
+   boost more slowly, is the cause. Schematic, runs a1_noise_*, a1_loop_*,
+   a1_ramp_*, a1_step_*, a1_psrr_* and a1_iq_tt.
 
 Step and ramp benches unsettled at ss_cold (open)
    At ss_cold the step and ramp benches refuse their figures at the state
