@@ -249,7 +249,9 @@ Larger sinks and load mirror on the whole chip
    currents stay as they were and mostly the flicker noise falls.
 
    The noise row now reads 68.5, 66.9 and 70.5 uVrms at tt, ss_cold and
-   ff_hot. Over 0, 0.1, 1 and 3 mA the phase margin at GATE reads 61.2 to
+   ff_hot. The same summary run (pd1_tt) gives the amplifier 35.5 uVrms,
+   with 18.4 from each sink bank, 13.0 from each half of the mirror and the
+   input devices unchanged, so the setpoint's 56.8 now dominates. Over 0, 0.1, 1 and 3 mA the phase margin at GATE reads 61.2 to
    68.0 degrees at tt, 60.1 to 69.1 at ss_cold and 51.6 to 70.9 at ff_hot,
    the worst still at ff_hot with no load (53.9 before). The boost loop
    gain rises to 0.146 at ff_hot and 3 mA (0.072 in run c2_loop_ff_hot),
