@@ -128,8 +128,8 @@ def stability(folder, temp_c):
     return figures.aux_margins(sweeps, AUX_LOOPS)
 
 
-# core forcing amplifier, the two converter OTAs, the DAC drain amplifier and the DAC's dump follower
-AUX_LOOPS = ("core", "v2i", "v2i_flat", "dac", "dump")
+# core forcing amplifier, the two converter OTAs and the DAC drain amplifier
+AUX_LOOPS = ("core", "v2i", "v2i_flat", "dac")
 
 
 def filter_corner(folder, temp_c):
@@ -167,10 +167,9 @@ def startup(folder, temp_c):
 def vspan(folder, temp_c):
     if not state_ok(folder, "span", temp_c):
         return None
-    time, columns = read_columns(folder / "span.txt", 15)
-    vout, bits, hold_index, bypass, line_bypass = columns[0], columns[1:12], columns[12], columns[13], columns[14]
+    time, columns = read_columns(folder / "span.txt", 14)
+    vout, bits, hold_index, bypass = columns[0], columns[1:12], columns[12], columns[13]
     figures.check_filter_running(time, bypass, float(os.environ["SIGNOFF_VDD"]))
-    figures.check_filter_running(time, line_bypass, float(os.environ["SIGNOFF_VDD"]), "the DAC's line filters")
     records = figures.span_records(time, vout, bits, hold_index, HOLD, HOLDS, float(os.environ["SIGNOFF_VDD"]))
     records = [(neg, slope, level, load, value, design.vout(level, slope, bool(neg), temp_c))
                for neg, slope, level, load, value in records]

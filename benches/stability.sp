@@ -1,4 +1,4 @@
-* phase margin of the auxiliary loops: core forcing amplifier, both converter OTAs, DAC drain amplifier and dump follower
+* phase margin of the auxiliary loops: core forcing amplifier, both converter OTAs, DAC drain amplifier
 .param lev=8 slp=15 neg=0 ramp=0 tdel=1u tramp=1u trep=1
 .include benches/fixture.spice
 
@@ -12,7 +12,6 @@ iinj_core 0 xdut.xldo.core_out dc 0 ac 0
 iinj_v2i 0 xdut.xldo.xslope.xv2i.x dc 0 ac 0
 iinj_v2i_flat 0 xdut.xldo.xslope.xv2if.x dc 0 ac 0
 iinj_dac 0 xdut.xldo.xset.xdac.rd dc 0 ac 0
-iinj_dump 0 xdut.xldo.xset.xdac.dump dc 0 ac 0
 
 * every AC run keeps its own operating point, so that each sweep's state is checked
 .option keepopinfo
@@ -39,7 +38,7 @@ foreach case 1 2
   reset
   optran 0 0 0 100n 150u 0
 
-  foreach index 1 2 3 4 5
+  foreach index 1 2 3 4
     if $index = 1
       set loop = core
       set probe = v.xdut.xldo.vloop_core
@@ -63,12 +62,6 @@ foreach case 1 2
       set probe = v.xdut.xldo.xset.xdac.vloop
       set driven = xdut.xldo.xset.xdac.rd
       set return = xdut.xldo.xset.xdac.sense
-    end
-    if $index = 5
-      set loop = dump
-      set probe = v.xdut.xldo.xset.xdac.vloopd
-      set driven = xdut.xldo.xset.xdac.dump
-      set return = xdut.xldo.xset.xdac.dsense
     end
 
     * voltage injection, then current injection

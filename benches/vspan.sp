@@ -53,7 +53,7 @@ let stop = v(walk_end)
 set stop = "$&stop"
 * steps above 1 us only cost accuracy at the hold ends, where VOUT is read
 tran 0.4u $stop 0 1u
-wrdata $inputdir/span.txt v(vout) v(l5) v(l4) v(l3) v(l2) v(l1) v(l0) v(s3) v(s2) v(s1) v(s0) v(sneg) v(j) v(xdut.xldo.xslope.xfilter.open) v(xdut.xldo.xset.xdac.opd)
+wrdata $inputdir/span.txt v(vout) v(l5) v(l4) v(l3) v(l2) v(l1) v(l0) v(s3) v(s2) v(s1) v(s0) v(sneg) v(j) v(xdut.xldo.xslope.xfilter.open)
 rusage all
 .endc
 .end

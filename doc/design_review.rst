@@ -40,9 +40,9 @@ Review of the plan
      - vspan rows, nominal and with mismatch.
    * - The slope path alone was over 80 uVrms.
      - high
-     - PTAT voltage filtered at about 1 V before the converters, and the
-       DAC's unit gate lines filtered after its own reference (below).
-     - noise bench at slope 15 in both polarities, every corner.
+     - PTAT voltage filtered at about 1 V before the converters, DAC units
+       sized for flicker.
+     - noise bench at slope 15 in both polarities, every corner. Not met yet.
    * - The core's diode branch did not fit in 1.71 V at ss, -20 C.
      - high
      - Emitters forced by an lvt amplifier, low-voltage cascode mirror.
@@ -104,21 +104,9 @@ Second review of the plan
        filter block bench checks VFILT after the bypass opens.
    * - Thermal noise of the DAC and its reference breaks the noise budget.
      - high
-     - The gate lines of the output units are filtered after the DAC's own
-       reference and drain amplifier, every unit conducts all the time and
-       the code steers its drain, and the sinks are lvt units, which the kit
-       gives less thermal noise. The units' own noise stays, about 44 uVrms
-       from the sinks and 20 from the sources at slope 15.
-     - noise bench at every corner, and the output-range walk with both
-       filters running.
-   * - A code change dumps gate charge on a filtered line, and the line
-       takes seconds to recover.
-     - high
-     - No gate switches. Each unit's drain moves between FB and DUMP (or VSS
-       for a source), and a cap from the reversed tap VSETB moves the sinks'
-       line with the level code.
-     - vspan rows, with the walk refused if the PTAT filter's or the DAC
-       lines' bypass conducts.
+     - Not fixed. The reference carries 6 units rather than 3. The DAC's
+       reference and sinks give 80 to 90 uVrms at slope 15 on their own.
+     - noise bench; the row is unmet and pending.
    * - The trim bench could use corner data that production does not have.
      - high
      - The procedure stores one alpha-power exponent and one curvature in

@@ -246,15 +246,12 @@ def vspan(records):
     }
 
 
-def check_filter_running(time, open_volts, vdd, name="the PTAT filter"):
-    """Refuse a walk during which a filter's bypass conducted.
-
-    open_volts is the bypass control, high (near vdd) while the filter runs.
-    """
+def check_filter_running(time, open_volts, vdd):
+    """Refuse a walk during which the PTAT filter's bypass conducted."""
     time, open_volts = _finite_arrays(time, open_volts)
     closed = np.nonzero(open_volts < 0.9 * vdd)[0]
     if closed.size:
-        raise MeasurementError(f"the bypass of {name} closed at {time[closed[0]] * 1e6:.1f} us")
+        raise MeasurementError(f"the PTAT filter's bypass closed at {time[closed[0]] * 1e6:.1f} us")
 
 
 def span_records(time, vout, bits, hold_index, hold, holds, vdd):

@@ -15,21 +15,11 @@ xtap VIN VSS
 + T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16
 + T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
 + LEVEL5 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0 VSET tap_select
-
-* the same taps in reverse order, so VSETB falls as VSET rises. It drives only
-* the DAC's line compensation cap.
-xtapb VIN VSS
-+ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
-+ T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
-+ T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ LEVEL5 LEVEL4 LEVEL3 LEVEL2 LEVEL1 LEVEL0 VSETB tap_select
 xfb VOUT FB VSS fb_divider
-xdac VIN VSS FB VSET VSETB PGV PCV PGF PCF SLOPE3 SLOPE2 SLOPE1 SLOPE0 SLOPE_NEG slope_dac
+xdac VIN VSS FB VSET PGV PCV PGF PCF SLOPE3 SLOPE2 SLOPE1 SLOPE0 SLOPE_NEG slope_dac
 
 * wire estimates
 cw_vset VSET VSS 20f
-cw_vsetb VSETB VSS 20f
 cw_fb FB VSS 30f
 cw_vflat VFLAT VSS 20f
 .ends

@@ -201,10 +201,8 @@ def test_filter_running_through_the_walk():
     check_filter_running(time, np.full(time.size, 1.8), 1.8)
     dip = np.full(time.size, 1.8)
     dip[51:] = 0.0
-    with pytest.raises(MeasurementError, match="bypass of the PTAT filter closed at 51.0 us"):
+    with pytest.raises(MeasurementError, match="51.0 us"):
         check_filter_running(time, dip, 1.8)
-    with pytest.raises(MeasurementError, match="bypass of the line filters"):
-        check_filter_running(time, dip, 1.8, "the line filters")
     with pytest.raises(MeasurementError):
         check_filter_running(time, np.full(time.size, 1.5), 1.8)
     with pytest.raises(MeasurementError):

@@ -9,7 +9,7 @@ from girtrim.measure import MeasurementError
 
 from test_figures import good_state
 
-LOOPS = ("core", "v2i", "v2i_flat", "dac", "dump")
+LOOPS = ("core", "v2i", "v2i_flat", "dac")
 FREQ = np.logspace(0, 9, 1801)
 
 
@@ -37,13 +37,12 @@ def test_margins_of_known_loops():
     early, late = two_pole(1e6), two_pole(1e7)
     figures = aux_margins(sweeps({("pos", "core"): late, ("pos", "v2i"): early,
                                   ("pos", "v2i_flat"): late, ("pos", "dac"): late,
-                                  ("neg", "dac"): early, ("pos", "dump"): late}), LOOPS)
+                                  ("neg", "dac"): early}), LOOPS)
     assert figures["core_pm_deg"] == pytest.approx(84.3, abs=0.5)
     assert figures["v2i_pm_deg"] == pytest.approx(51.8, abs=0.5)
     assert figures["v2i_flat_pm_deg"] == pytest.approx(84.3, abs=0.5)
     # the worse polarity counts
     assert figures["dac_pm_deg"] == pytest.approx(51.8, abs=0.5)
-    assert figures["dump_pm_deg"] == pytest.approx(84.3, abs=0.5)
     assert figures["aux_pm_deg"] == pytest.approx(51.8, abs=0.5)
 
 

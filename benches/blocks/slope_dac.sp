@@ -14,8 +14,7 @@ iref1 vin ib1 1u
 iref2 vin ib2 1u
 xv vin 0 vfilt ib1 pgv pcv v2i
 xf vin 0 vflat ib2 pgf pcf v2i_flat
-vsetb vsetb 0 {0.6429 - vfb}
-xd vin 0 fb fb_src vsetb pgv pcv pgf pcf s3 s2 s1 s0 neg slope_dac
+xd vin 0 fb fb_src pgv pcv pgf pcf s3 s2 s1 s0 neg slope_dac
 vs3 s3 0 0
 vs2 s2 0 0
 vs1 s1 0 0
