@@ -263,21 +263,20 @@ covers it now.
        73 uA at 3 mA.
      - phase_margin at 0 mA and iq, every corner.
    * - 13: The noise of the DAC's own reference reaches FB after the
-       converters' filters, and the noise read 136 to 144 uVrms against 80.
+       converters, and the noise read 136 to 144 uVrms against 80.
      - high
-     - The sinks' gate line is filtered after the DAC's reference and drain
-       amplifier (100 pF behind a pfet of about 60 Gohm), the sources' line
-       too (25 pF), and the sinks are lvt units of W 20 L 20. The noise row
-       reads 63.9 to 64.2 uVrms with the stepped amplifier and 76.0 at tt and
-       78.4 at ff_hot with the continuous one, whose own share grew.
-     - noise row at slope 15, both polarities, every corner.
+     - Not fixed after three attempts. The third, steered units on their own
+       filtered gate lines, read 63.9 to 64.2 uVrms but cost the DAC drain
+       amplifier's margin and the power-up at ss_cold, so the first cut's
+       DAC stays. The error amplifier's sinks and mirror were enlarged for
+       flicker (its share from 48.8 to 35.5 uVrms at tt).
+     - noise row at slope 15, both polarities, every corner; pending.
    * - 14: A code change dumps gate charge on a filtered line, which would
        lift it by about 35 mV and drop VOUT by about 90 mV for tens of ms.
      - high
-     - Every unit conducts all the time, and the code only steers its drain
-       between FB and a node that a follower holds at VSET (sinks) or VSS
-       (sources). A 1.8 pF capacitor from a reversed tap moves the sink line
-       with the level code.
+     - The first cut's DAC has no filtered unit lines, so no charge is
+       dumped. The steered DAC that was tried kept every gate on its line
+       and steered only the drains.
      - The vspan walk, which refuses a run in which the PTAT filter's
        bypass conducted, and its ten mismatch samples.
    * - 15: The trim bench read the ring while VOUT still drifted by 1.0 to

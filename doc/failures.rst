@@ -266,7 +266,7 @@ Larger sinks and load mirror on the whole chip
    boost more slowly, is the cause. Schematic, runs a1_noise_*, a1_loop_*,
    a1_ramp_*, a1_step_*, a1_psrr_* and a1_iq_tt.
 
-Step and ramp benches unsettled at ss_cold (open)
+Step and ramp benches unsettled at ss_cold (steered DAC, not taken)
    At ss_cold the step and ramp benches refuse their figures at the state
    check, because VOUT at falling slope 15 has not settled when the 150 us
    start ends (1.5675 V against 1.4914 V on the step bench's top level,
@@ -386,7 +386,7 @@ Drain amplifier with 40 degrees at ff_hot
    (schematic, stability bench, run folders stab_tt_c1, stab_ss_cold_c1 and
    stab_ff_hot_c1, then stab_tt_c3, stab_ss_cold_c3 and stab_ff_hot_c3).
 
-Steered units on filtered lines met the noise row but lost the output-range walk (open)
+Steered units on filtered lines met the noise row but lost the output-range walk
    The second noise attempt filtered the sinks' gate line after the DAC's
    reference and drain amplifier, and the sources' line, each through a pfet
    resistor of 10 to 30 Gohm and 100 or 50 pF of MIM bypassed at start-up,
@@ -406,6 +406,143 @@ Steered units on filtered lines met the noise row but lost the output-range walk
    Schematic, noise, iq and vspan benches, on a branch. The next attempt
    starts the walk from a power-up transient that has opened the bypass,
    checks the bypass signal in every walk, and then takes the same DAC.
+   That branch is lost. The third attempt, below, gives the DAC its own
+   bypass timer and leaves the PTAT filter's bypass signals alone.
+
+Steered units on filtered lines, third noise attempt (not taken)
+   The DAC was rebuilt on the plan of the second attempt. The sinks' gate line
+   NGL is filtered after the reference and the drain amplifier (a pfet_01v8 W
+   0.6 L 20 whose Vsg is NG, about 60 Gohm at tt and 5 Gohm at ff_hot, into
+   100 pF of MIM), and the sources' line PGL after v2i (the same resistor, 25
+   pF to VIN). Every unit conducts all the time. A sink's drain is steered
+   between FB and DUMP, which a follower holds at VSET, and a source's
+   cascoded drain between FB and VSS. The DAC times its own line bypasses from
+   a sink copy once the reference runs. The first rebuild, with the old W 14 L
+   14 nfet_01v8 sinks, read 70.2 uVrms at tt (run noise3/n2_tt, negative
+   polarity worst, 63.5 positive). A per-device run of that deck in the
+   negative polarity gave the 15 sinks 52.7 uV (20.8 of it flicker), the 15
+   sources 19.8, the ladder 20.7, the divider 16.6 and the error amplifier
+   about 25. The sinks' thermal noise in the kit's model is about 1.45 times
+   the shot noise for a W 14 L 14 nfet_01v8 unit and about 1.2 for a W 20 L 20
+   nfet_01v8_lvt unit (single-device runs), so the sinks and their reference
+   are now lvt W 20 L 20. That read 63.7 uVrms at tt and 63.5 at ff_hot (runs
+   noise3/n3_tt and noise3/n3_ff_hot), with the sinks at 44.1 uV, the sources
+   19.8, the ladder 20.8 and the line filters under 4 uV each. With the line
+   changes below, the noise bench reads 63.9 uVrms at tt, 64.2 at ss_cold and
+   64.2 at ff_hot (runs noise3/f_noise_tt, noise3/f_noise_ss_cold and
+   noise3/f_noise_ff_hot), worst in the negative polarity, where sinks and
+   sources both conduct. The positive polarity reads 57.2, 54.3 and 60.5. That
+   meets the row of 80 and sits on the aim of 64, but not the stretch of 40. A
+   per-device run of the tt deck gives, in the negative polarity, the sinks
+   44.1 uV, the error amplifier 25.1, the ladder 21.4, the sources 19.8, the
+   divider 17.1, the core 11.9, v2i's bias devices 11.0 and the tap tree 10.8,
+   and in the positive polarity the sinks 43.3, the amplifier 25.8, the ladder
+   18.2 and the divider 17.1 (run folder noise3/scratch, opf_tt_neg and
+   opf_tt_pos). The line filters give under 1 uV at tt. The units' own noise
+   is what is left, so the next step down is one set of units for the negative
+   polarity or a lower R1. The quiescent current reads 95.1 uA at tt, against
+   89.6 for the first cut (run noise3/f_iq_tt). The dump follower reads 84.9,
+   86.2 and 82.4 degrees at tt, ss_cold and ff_hot (stability runs below). The
+   trim bench reads 0.64, 0.50 and 1.87% at tt, ss_cold and ff_hot (runs
+   noise3/f_trim_tt, noise3/f_trim_ss_cold and noise3/f_trim_ff_hot), the step
+   bench 40.7, 43.6 and 44.8 mV and the PSRR bench 38.3, 37.1 and 39.7 dB
+   (runs noise3/f_step_* and noise3/f_psrr_*).
+
+Line bypass through a pfet at the line's own level
+   The sinks' line sits near 0.5 V, so a pfet bypass had only NG as its Vsg.
+   At ss_cold it charged the 100 pF line so slowly that NGL was at 0.18 V
+   against 0.51 V on NG after the noise bench's 300 us power-up, and VOUT read
+   0.626 V (run noise3/n3_ss_cold, the state check refused the figure). The
+   bypass is now an nfet in its own p-well tied to NG, so no junction on NGL
+   is biased.
+
+Line capacitors slowed the power-up
+   With 100 pF on both lines, the bypasses loaded PGV and NG during start-up,
+   and v2i and the drain amplifier slew them at about 1 uA. At ss_cold VOUT
+   settled about 330 us after a 1 us ramp against about 150 us for the first
+   cut, and the noise bench's state check failed again (run noise3/n4_ss_cold,
+   VOUT 0.826 V). The sources' line now has 25 pF, and the drain amplifier's
+   tail takes four more units while the bypass is closed. They drop out at a
+   higher timer level than the bypass, so NG has settled again when the line
+   lets go. VOUT now reads 1.1961 V at 150 us against 1.1943 V for the first
+   cut (whole-chip transients at ss_cold in run folder noise3/scratch, su7_ss
+   and sub_ss).
+
+Line resistor biased below the sinks' Vgs
+   A first cut of the 25 pF lines lowered the resistors' Vsg by about 0.1 V to
+   keep their kT/C, which put them near 1 Tohm. Every operating point then
+   left NGL 0.57 mV under NG, which moved the sinks by about 1.2%, while the
+   same lines at a Vsg of NG sit within 0.05 mV (run folder noise3/scratch,
+   dcw1 and dcw7). That is the simulator's current tolerance acting on a Tohm
+   node, as on VFILT. The resistors keep a Vsg of NG.
+
+Filtered sink line lagged a level change
+   NG rises by about 1.4 mV as VSET falls from 0.40 to 0.18 V, because the
+   reference runs at a Vds of VSET. The filtered line follows such a change
+   only over seconds, so in the output-range walk, which starts at level 48,
+   the sinks ran up to 5% short at the bottom of the band. The largest step
+   read 15.80 mV at tt and 15.96 mV at ff_hot at slope 15 (runs noise3/v2_tt
+   and noise3/v3_ff_hot). A cap from VSET to NGL moved the line the wrong way
+   and read 16.02 mV (run noise3/v4_tt). A second tap tree with its taps in
+   reverse order now gives VSETB, which falls as VSET rises, and a cap from
+   VSETB to NGL of about 1% of the line's capacitance moves the line with the
+   level at once. The sinks' current curves near the bottom of the range, so
+   the linear correction leaves the lowest steps at slope 15 high. The largest
+   step now reads 15.36 mV at tt, 15.30 at ss_cold and 15.64 at ff_hot,
+   against 14.29 for the first cut, with VOUT low at 1.189, 1.193 and 1.183 V
+   and VOUT high at 1.405, 1.404 and 1.406 V (runs noise3/f_vspan_tt,
+   noise3/f_vspan_ss_cold and noise3/f_vspan_ff_hot, both bypasses open
+   through every walk).
+
+Drain amplifier short of margin while its line is bypassed (steered DAC, not taken)
+   The stability bench takes its operating point from 150 us of power-up, and
+   at ss_cold the DAC's line bypass is still closed then. With 100 pF on NG
+   through a W 1 L 0.5 switch and four boost units in the tail, the drain
+   amplifier reads 43.5 degrees there against 45 (run noise3/f_stab_ss_cold,
+   46.5 in the negative polarity), and 68.4 and 60.9 at tt and ff_hot, where
+   the bypass has opened (runs noise3/f_stab_tt and noise3/f_stab_ff_hot). The
+   loop gain falls to -136 degrees from 100 to 500 kHz, which fits the line's
+   pole and the zero of the switch's few kohm on either side of the crossing.
+   A try with 50 pF on the line, a W 1 L 20 switch (about 100 kohm, to put
+   that pair well below the crossing) and two boost units left VOUT at 0.934 V
+   after the 150 us power-up at ss_cold, so the stability and step benches
+   refused their figures (runs noise3/g_stab_ss_cold and
+   noise3/g_step_ss_cold), and it was not taken. The next try keeps the boost
+   and the 100 pF and only raises the switch's resistance, or switches more
+   Miller capacitance in while the line is bypassed.
+
+DAC line bypass opened during a slow VIN ramp (steered DAC, mended, not taken)
+   The DAC's timer discharges its cap from a sink copy as soon as the
+   reference carries any current, and on a 1 ms VIN ramp that is far faster
+   than the ramp lifts the cap, so the line bypasses open while VIN, the core
+   and the converters are still rising. The lines then hold wrong gate
+   voltages for their time constants of seconds. The start-up bench's state
+   check at the end of the 1 ms ramp (SLOPE_NEG high, level 55, slope 15) read
+   VOUT 1.2060 V against 1.3000 at tt and 0.4466 V against 1.1696 at ff_hot,
+   so the core's settling row gave no figure there (runs noise3/f_startup_tt
+   and noise3/f_startup_ff_hot). ss_cold and the 1 us ramps pass. The timer
+   must hold its cap at VIN until VIN is up, as the PTAT filter's timer does
+   with its supply detectors, or take the PTAT filter's own release. That is
+   not built.
+
+Third noise attempt not taken
+   The steered DAC above met the noise row (63.9 to 64.2 uVrms with the
+   stepped amplifier, 76.0 and 78.4 uVrms at tt and ff_hot with the
+   continuous one before its sinks grew). Its line bypass was then driven
+   from the PTAT filter's release, which mended the start-up row on the
+   1 ms ramp (27.1, 41.6 and 18.0 us, VOUT within 14 mV after both ramps).
+   Three compensations for the drain amplifier's bypassed state (a 100
+   kohm resistor in series with the bypass and a switched 12 pF Miller
+   capacitor, the capacitor alone, and a second capacitor equal to the
+   fixed one) each left VOUT unsettled after the 150 us power-up at
+   ss_cold, and without them the margin read 42.6 degrees against 45.
+   The step and ramp benches at ss_cold were also refused with VOUT
+   unsettled after that power-up (1.5675 V against 1.4914 V). Both rows
+   were met by the first cut's DAC, so the steered DAC was not taken and
+   the design keeps the first cut's DAC. The noise row stays open after
+   three attempts. Schematic, branches noise3 and dacfix, run folders
+   noise3/f_*, dacfix/b_*, dacfix/a_stab_ss_cold to d_stab_ss_cold and
+   ampnoise/a1_step_ss_cold.
 
 Sinks 1 to 4% short of their reference
    The nfet sinks sit at FB (0.17 to 0.47 V) while their diode reference sat
