@@ -20,7 +20,11 @@ Results
 -------
 
 The figures below are from the schematic, in runs pm_sweep_tt,
-pm_sweep_ss_cold and pm_sweep_ff_hot of this sweep. The margin is lowest
+pm_sweep_ss_cold and pm_sweep_ff_hot of this sweep, made before the
+amplifier's sinks and load mirror were enlarged for noise (W 32 L 16 and
+W 40 L 4). With those, the loop bench reads 51.5 degrees at worst (ff_hot, no
+load) in the clean-clone CI run of f00f8a6, and the sweep has not been run
+again. The margin is lowest
 with no load at ff_hot (53.9 degrees) and at 0.125 mA at tt and ss_cold, and
 rises smoothly with the load at every corner, since the boost has no step.
 
