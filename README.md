@@ -107,7 +107,7 @@ CI time: `bash .ci/run` on a clean clone of f00f8a6, with an empty HOME, took
 beside it. The previous clean-clone run, of 4683cd6, took 1608 s and 189.8
 CPU-minutes. Most of the saving comes from simulating each group of parallel
 units as one instance and from the tap selector's nfet-only switches, which
-took the whole chip from 752 to 451 MOS instances (`doc/failures.rst`, under
+took the whole chip from 752 to 451 MOS instances, 431 with today's amplifier (`doc/failures.rst`, under
 "Whole-chip runs slow from their device count"). The ngspice seconds above are
 each run's own elapsed time with eight runs side by side, so they read higher
 than its CPU. The output-range bench, with its ten mismatch samples at tt, is
