@@ -5,8 +5,8 @@
 .control
 set num_threads=1
 
-* One power-up transient, then each load's operating point from the last one's,
-* which costs a twentieth of a power-up a load. Every state is checked in post.
+* optran stays set, so every op and every ac below repeats the 150 us power-up at
+* its own load, three power-ups a load. Every state is checked in post.
 optran 0 0 0 100n 150u 0
 let index = 0
 foreach load 0 125u 250u 375u 500u 625u 750u 875u 1m 1.125m 1.25m 1.375m 1.5m 1.625m 1.75m 1.875m 2m 2.125m 2.25m 2.375m 2.5m 2.625m 2.75m 2.875m 3m

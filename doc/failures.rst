@@ -682,6 +682,14 @@ Whole-chip runs slow from their device count
    startup, stability and iq benches, run folders lead/vspan_tap,
    lead/vspan_merge and lead/startup_merge.
 
+Chip targets without the drawn core
+   Once the whole-chip configuration simulated the extracted core, every
+   bench run from a tree with netlists but no layout stopped with "there
+   is no file build/layout/ptat_core.gds" and gave no figure. make check
+   already built the layout, but make typical, make sim and make crossings
+   did not. They now depend on the layout too, and a fresh clone's make
+   typical built it and ran.
+
 Drawn core's row read the drop on R_P
    The drawn core's own bench first read the drop on R_P against V_T ln 8.
    The start-up injectors also feed R_P, so a core held by them would have

@@ -6,9 +6,10 @@ pass device, where the divider, Cc and boost loops all pass. The loop bench
 reads it at 0, 0.1, 1 and 3 mA in both polarities for the row phase_margin.
 ``make pm-sweep`` reads it at 25 loads from 0 to 3 mA in steps of
 0.125 mA at every corner, in the falling polarity at the level nearest
-1.30 V and slope 15. One run a corner starts from a 150 us power-up
-transient and takes each load's operating point from the one before, with
-10 points a decade from 100 Hz to 100 MHz. ``tools/pm_sweep_table.py``
+1.30 V and slope 15. One run a corner steps the load, and every operating
+point in it, the state record's and each AC run's, comes from its own 150 us
+power-up transient at that load (75 power-ups a run, about 29 minutes of
+CPU at tt), with 10 points a decade from 100 Hz to 100 MHz. ``tools/pm_sweep_table.py``
 turns the runs into the table below.
 
 The crossing is that of the loop opened at GATE. Above about 0.3 mA it is
