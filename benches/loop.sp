@@ -1,4 +1,5 @@
-* loop gain of the regulator at iload, built from its blocks with a probe at GATE, and of the amplifier's boost loop
+* loop gain of the regulator at iload, built from its blocks with a probe in the feedback path,
+* its closed-loop response, and the amplifier's boost loop
 .param lev=8 slp=15 neg=0 ramp=0 tdel=1u tramp=1u trep=1
 .include benches/loop_circuit.spice
 
@@ -44,15 +45,22 @@ foreach case 1 2
   print sign_gain > $inputdir/sign_{$tag}.txt
   alter vsign dc = 0
 
-  * voltage injection, then current injection
+  * voltage injection, then current injection, from 1 mHz so that the sign at DC is read
+  * below the boost loop's pole
   alter vprobe acmag = 1
-  ac dec 20 10 100meg
-  wrdata $inputdir/loopv_{$tag}.txt v(gamp) v(gate)
+  ac dec 20 1m 100meg
+  wrdata $inputdir/loopv_{$tag}.txt v(fb) v(fbamp)
   alter vprobe acmag = 0
   alter iinj acmag = 1
-  ac dec 20 10 100meg
+  ac dec 20 1m 100meg
   wrdata $inputdir/loopi_{$tag}.txt i(vprobe)
   alter iinj acmag = 0
+
+  * closed loop, VOUT over VSET
+  alter vsign acmag = 1
+  ac dec 20 10 100meg
+  wrdata $inputdir/closed_{$tag}.txt v(vout) v(vset)
+  alter vsign acmag = 0
 
   * the boost loop (GATE, sense copy, boost diode, tail and sinks) with the regulation loop closed
   alter v.xamp.vloop acmag = 1

@@ -1,4 +1,4 @@
-* the ldo level from its blocks, opened at GATE, for the loop benches
+* the ldo level from its blocks, opened in the feedback path, for the loop benches
 .include spice/slope.spice
 .include spice/setpoint.spice
 .include spice/replica.spice
@@ -9,7 +9,7 @@ xcore vin 0 en_reg pg pc pg ptat_core
 xbias vin 0 pg pc ibp_amp ibn_amp ib_v2i ib_v2if bias
 xslope vin 0 en_reg pg pc vflat ib_v2i ib_v2if pgv pcv pgf pcf slope
 xset vin 0 vref vout fb vset_tap vflat l5 l4 l3 l2 l1 l0 s3 s2 s1 s0 sneg pgv pcv pgf pcf setpoint
-xamp vin 0 vset fb gamp vout ibp_amp ibn_amp isense error_amp
+xamp vin 0 vset fbamp gate vout ibp_amp ibn_amp isense error_amp
 xpass vin 0 en_reg gate vout isense pass_device
 cw_gate gate 0 100f
 cw_isense isense 0 20f
@@ -17,13 +17,12 @@ cw_bias ibp_amp 0 20f
 xrep vin vout 0 en_rep frep replica
 cw_vout vout 0 200f
 
-* probes: loop break (plus on the pass device's side), current injection, and a VSET offset for the sign check.
-* The divider, Cc and boost loops all pass through GATE, so the break there opens every one of them.
-* At the pass device's drain the boost loop stayed closed, and with the regulation loop open its
-* gain is above one, which put a right-half-plane pole into the return ratio.
-vprobe gate gamp dc 0 ac 0
-iinj 0 gamp dc 0 ac 0
-vsign vset vset_tap dc 0
+* probes: loop break between the divider tap and the amplifier's FB input (plus on the
+* amplifier's side), current injection, and a VSET offset for the sign check and the
+* closed-loop response. Cc, the boost and every other internal loop stay closed.
+vprobe fbamp fb dc 0 ac 0
+iinj 0 fb dc 0 ac 0
+vsign vset vset_tap dc 0 ac 0
 
 * current injection at the boost diode, the driven side of the amplifier's Vloop
 iboost 0 xamp.q dc 0 ac 0

@@ -23,13 +23,14 @@ foreach load 0 125u 250u 375u 500u 625u 750u 875u 1m 1.125m 1.25m 1.375m 1.5m 1.
   let load = @iload[dc]
   print lev slp neg vout vrp vpt ru load > $inputdir/state_{$tag}.txt
 
-  * regulation loop at GATE from a voltage and a current injection, 10 points a decade
+  * regulation loop in the feedback path from a voltage and a current injection, 10 points a
+  * decade from 1 mHz, so that the sign at DC is read below the boost loop's pole
   alter vprobe acmag = 1
-  ac dec 10 100 100meg
-  wrdata $inputdir/loopv_{$tag}.txt v(gamp) v(gate)
+  ac dec 10 1m 100meg
+  wrdata $inputdir/loopv_{$tag}.txt v(fb) v(fbamp)
   alter vprobe acmag = 0
   alter iinj acmag = 1
-  ac dec 10 100 100meg
+  ac dec 10 1m 100meg
   wrdata $inputdir/loopi_{$tag}.txt i(vprobe)
   alter iinj acmag = 0
   let index = index + 1

@@ -68,17 +68,19 @@ def iq(folder, temp_c):
 
 
 def loop(folder, temp_c):
-    margins, crossings, signs, boosts = [], [], [], []
+    margins, crossings, signs, boosts, peaks = [], [], [], [], []
     for tag in ("pos", "neg"):
         if not state_ok(folder, tag, temp_c):
             return None
-        ugf, margin = phase_margin(*tian(folder, "loop", tag))
+        ugf, margin = phase_margin(*tian(folder, "loop", tag), open_unstable=True)
         margins.append(margin)
         crossings.append(ugf)
         signs.append(values(folder / f"sign_{tag}.txt")["sign_gain"])
         boosts.append(figures.largest_gain(tian(folder, "boost", tag)[1]))
+        freq, (vout, vset) = read_complex(folder / f"closed_{tag}.txt", 2)
+        peaks.append(figures.peaking_db(freq, vout, vset))
     return {"pm_deg": min(margins), "ugf_mhz": min(crossings) / 1e6, "sign_gain": min(signs),
-            "boost_gain": max(boosts)}
+            "boost_gain": max(boosts), "peaking_db": max(peaks)}
 
 
 def loop_sweep(folder, temp_c):
@@ -87,7 +89,7 @@ def loop_sweep(folder, temp_c):
         tag = str(index)
         if not state_ok(folder, tag, temp_c):
             continue
-        ugf, margin = phase_margin(*tian(folder, "loop", tag))
+        ugf, margin = phase_margin(*tian(folder, "loop", tag), open_unstable=True)
         result[f"load_ma_{tag}"] = values(folder / f"state_{tag}.txt")["load"] * 1e3
         result[f"pm_deg_{tag}"] = margin
         result[f"ugf_mhz_{tag}"] = ugf / 1e6

@@ -179,6 +179,22 @@ def largest_gain(gain):
     return float(np.abs(gain).max())
 
 
+def peaking_db(freq, output, source):
+    """Rise of a closed-loop response above its value at the lowest frequency, in dB."""
+    freq = np.asarray(freq, dtype=float)
+    output, source = np.asarray(output, dtype=complex), np.asarray(source, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or freq.shape != output.shape or freq.shape != source.shape:
+        raise MeasurementError("closed-loop records differ in shape")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("frequency must be positive and increase")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(source)) or np.any(source == 0):
+        raise MeasurementError("no signal at the closed loop's input")
+    gain = np.abs(output / source)
+    if gain[0] == 0:
+        raise MeasurementError("no closed-loop gain at the lowest frequency")
+    return float(20 * np.log10(gain.max() / gain[0]))
+
+
 def settle_time(time, signal, start, tolerance=0.02, tail=0.2):
     """Time after start until the signal stays within tolerance of its final value."""
     time, signal = _finite_arrays(time, signal)

@@ -187,19 +187,30 @@ def loop_gain(volt_driven, volt_return, probe_current):
     return (voltage_ratio * current_ratio - 1) / (2 + voltage_ratio + current_ratio)
 
 
-def phase_margin(freq, gain):
-    """Unity-gain frequency and phase margin in degrees of a negative-feedback loop."""
+def phase_margin(freq, gain, open_unstable=False):
+    """Unity-gain frequency and phase margin in degrees of a negative-feedback loop.
+
+    With open_unstable the loop may hold an inner positive loop whose gain
+    exceeds one while this loop is open, which gives the return ratio one
+    right-half-plane pole and a negative sign at DC. Its phase is then counted
+    from -180 degrees, and the closed loop is stable when the margin is
+    positive. A loop that is merely of the wrong sign also starts at -180
+    degrees but loses phase from there, so its margin comes out negative.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("loop record is not a rising frequency sweep")
     if not np.all(np.isfinite(gain)):
         raise MeasurementError("loop gain holds NaN or infinite values")
-    if gain[0].real <= 0:
+    inverted = gain[0].real <= 0
+    if inverted and not open_unstable:
         raise MeasurementError("loop gain is not positive at the lowest frequency; the feedback is not negative")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain is below 1 at the lowest frequency")
+    if inverted and abs(gain[0].imag) > 0.5 * abs(gain[0].real):
+        raise MeasurementError("loop gain is neither positive nor negative at the lowest frequency")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasurementError("loop gain never falls to 1 in the sweep")
@@ -210,7 +221,10 @@ def phase_margin(freq, gain):
     share = (0 - log_m[0]) / (log_m[1] - log_m[0])
     ugf = float(np.exp(log_f[0] + share * (log_f[1] - log_f[0])))
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    if inverted:
+        phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    if not -360.0 < phase_at <= 0.0:
+    lowest = -540.0 if inverted else -360.0
+    if not lowest < phase_at <= 0.0:
         raise MeasurementError(f"phase {phase_at:.1f} deg at crossover; the sweep is too coarse to unwrap it")
     return ugf, float(180.0 + phase_at)

@@ -3,9 +3,14 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 import pytest
 
+from girtrim.figures import peaking_db
 from girtrim.measure import MeasurementError, loop_gain, phase_margin, read_complex
+
+from test_figures import good_state
+from test_stability import FREQ, injections, load_post, write_state
 
 DECK = Path(__file__).parent / "cases" / "tian_loop.sp"
 
@@ -81,3 +86,114 @@ def test_phase_that_cannot_be_unwrapped_fails():
     gain = 1e4 / (1 + 1j * freq / 100.0) * np.exp(1j * np.radians(120) * (freq > 1e4))
     with pytest.raises(MeasurementError):
         phase_margin(freq, gain)
+
+
+def rhp_loop(freq, dc=1e4, open_pole=100.0, second_pole=1e7):
+    """Return ratio with a right-half-plane pole, negative at DC."""
+    return -dc / ((1 - 1j * freq / open_pole) * (1 + 1j * freq / second_pole))
+
+
+def test_loop_with_an_open_unstable_inner_loop():
+    freq = np.logspace(0, 9, 1801)
+    for second_pole in (1e6, 1e7):
+        crossing = brentq(lambda f: abs(rhp_loop(np.array([f]), second_pole=second_pole)[0]) - 1, 1e4, 1e8)
+        expected = np.degrees(np.arctan(crossing / 100.0) - np.arctan(crossing / second_pole))
+        ugf, margin = phase_margin(freq, rhp_loop(freq, second_pole=second_pole), open_unstable=True)
+        assert ugf == pytest.approx(crossing, rel=2e-3)
+        assert margin == pytest.approx(expected, abs=0.2)
+    # 84.3 degrees with the second pole ten times above the crossing, 51.8 with it at the crossing
+    assert phase_margin(freq, rhp_loop(freq, second_pole=1e7), open_unstable=True)[1] == pytest.approx(84.3, abs=0.5)
+    assert phase_margin(freq, rhp_loop(freq, second_pole=1e6), open_unstable=True)[1] == pytest.approx(51.8, abs=0.5)
+
+
+def test_open_unstable_loop_is_refused_by_default():
+    freq = np.logspace(0, 9, 1801)
+    with pytest.raises(MeasurementError):
+        phase_margin(freq, rhp_loop(freq))
+
+
+def test_wrong_sign_loop_reads_a_negative_margin(tmp_path):
+    freq, gain, _ = run_deck(tmp_path, gsign=-1)
+    _, margin = phase_margin(freq, gain, open_unstable=True)
+    assert margin < -45
+    wide = np.logspace(0, 9, 1801)
+    two_pole = -1e4 / ((1 + 1j * wide / 100.0) * (1 + 1j * wide / 1e7))
+    assert phase_margin(wide, two_pole, open_unstable=True)[1] == pytest.approx(84.3 - 180, abs=0.5)
+
+
+def test_open_unstable_loop_with_no_sign_at_dc_fails():
+    freq = np.logspace(0, 9, 1801)
+    gain = 1e4j / (1 + 1j * freq / 1e6)
+    with pytest.raises(MeasurementError):
+        phase_margin(freq, gain, open_unstable=True)
+
+
+def second_order(freq, damping, natural=5e6, dc=3.0):
+    ratio = 1j * freq / natural
+    return dc / (1 + 2 * damping * ratio + ratio**2)
+
+
+def test_peaking_of_known_responses():
+    freq = np.logspace(1, 8, 1401)
+    for damping in (0.3, 0.42):
+        expected = -20 * np.log10(2 * damping * np.sqrt(1 - damping**2))
+        assert peaking_db(freq, second_order(freq, damping), np.ones_like(freq)) == pytest.approx(expected, abs=0.02)
+    # the source is divided out, and a response that only falls does not peak
+    assert peaking_db(freq, second_order(freq, 0.3), np.full(freq.size, 0.5)) == pytest.approx(4.85, abs=0.02)
+    assert peaking_db(freq, 3.0 / (1 + 1j * freq / 1e6), np.ones_like(freq)) == 0.0
+    # output and source swapped read a rise of tens of dB, not the peak
+    assert peaking_db(freq, np.ones_like(freq), second_order(freq, 0.3)) > 40
+
+
+def test_peaking_refuses_broken_records():
+    freq = np.logspace(1, 8, 141)
+    response = second_order(freq, 0.3)
+    with pytest.raises(MeasurementError):
+        peaking_db(freq[::-1], response, np.ones_like(freq))
+    with pytest.raises(MeasurementError):
+        peaking_db(freq, response[:-1], np.ones_like(freq))
+    with pytest.raises(MeasurementError):
+        peaking_db(freq, np.where(freq > 1e5, np.nan, response), np.ones_like(freq))
+    with pytest.raises(MeasurementError):
+        peaking_db(freq, response, np.zeros_like(freq))
+
+
+def write_loop_run(folder, margins_pole, damping):
+    """A loop bench run for both polarities from known loop gains and closed-loop responses."""
+    freq = FREQ
+    for tag in ("pos", "neg"):
+        write_state(folder, tag, good_state(level=8 if tag == "pos" else 55, negative=int(tag == "neg")))
+        (folder / f"sign_{tag}.txt").write_text("sign_gain = 3.04\n")
+        for name, gain in (("loop", rhp_loop(freq, second_pole=margins_pole[tag])), ("boost", 0.1 / (1 + 1j * freq / 1e6))):
+            _, driven, returned, probe = injections(gain)
+            np.savetxt(folder / f"{name}v_{tag}.txt", np.column_stack(
+                [freq, driven.real, driven.imag, freq, returned.real, returned.imag]))
+            np.savetxt(folder / f"{name}i_{tag}.txt", np.column_stack([freq, probe.real, probe.imag]))
+        closed = second_order(freq, damping[tag])
+        np.savetxt(folder / f"closed_{tag}.txt", np.column_stack(
+            [freq, closed.real, closed.imag, freq, np.ones_like(freq), np.zeros_like(freq)]))
+
+
+def test_post_reads_the_worse_polarity_in_both_orders(tmp_path):
+    post = load_post()
+    for poles, damping in (({"pos": 1e6, "neg": 1e7}, {"pos": 0.3, "neg": 0.6}),
+                           ({"pos": 1e7, "neg": 1e6}, {"pos": 0.6, "neg": 0.3})):
+        write_loop_run(tmp_path, poles, damping)
+        figures = post.loop(tmp_path, 27.0)
+        assert figures["pm_deg"] == pytest.approx(51.8, abs=0.5)
+        assert figures["peaking_db"] == pytest.approx(4.85, abs=0.05)
+        assert figures["boost_gain"] == pytest.approx(0.1, rel=0.01)
+        assert figures["sign_gain"] == pytest.approx(3.04)
+
+
+def test_post_refuses_a_dead_regulator_or_a_missing_response(tmp_path):
+    post = load_post()
+    write_loop_run(tmp_path, {"pos": 1e7, "neg": 1e7}, {"pos": 0.6, "neg": 0.6})
+    (tmp_path / "closed_neg.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.loop(tmp_path, 27.0)
+    write_loop_run(tmp_path, {"pos": 1e7, "neg": 1e7}, {"pos": 0.6, "neg": 0.6})
+    dead = good_state(level=55, negative=1)
+    dead["vout"] = 0.0
+    write_state(tmp_path, "neg", dead)
+    assert post.loop(tmp_path, 27.0) is None
