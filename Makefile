@@ -98,7 +98,7 @@ ring-time: netlists $(VENV)
 # the short benches once at each crossing of the specification's ranges, out of CI;
 # make -j4 crossings runs four at a time, and each log ends with its rows
 CROSSING_CONFIG := signoff/crossings.toml
-CROSSING_CORNERS := ss_cold_typrc ff_hot_low ss_hot_low ss_low_rc ff_high_rc
+CROSSING_CORNERS := ss_cold_typrc ff_hot_low ss_hot_low ss_low_rc ff_high_rc ff_cold_high ss_cold_high
 CROSSING_BENCHES := startup iq loop psrr step stability filter
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b).$(c).log))
 

@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l100 lab=VBP}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l101 lab=NS}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 370 0 0 {name=l104 lab=VOUT}
 C {devices/lab_pin.sym} 2400 430 0 0 {name=l105 lab=F2}
-T {Cc, 5 pF} 2440 380 0 0 0.2 0.2 {}
+T {Cc, 9.8 pF: keeps the crossing at 3 mA well under the X1 mirror and GATE poles} 2440 380 0 0 0.2 0.2 {}
