@@ -58,11 +58,13 @@ Review of the plan
      - Logic bench and reset test, pending.
    * - Undershoot too large at the low end of the loop's bandwidth.
      - medium
-     - At least 2.5 MHz at ss_cold from 0.5 mA up, adaptive boost.
+     - Adaptive boost from the sense copy, which raises the loop's crossing
+       with the load.
      - step bench at every corner.
    * - 26 dB of loop gain at 100 kHz did not give 26 dB of PSRR.
      - medium
-     - At least 4 MHz at 3 mA, 4 pF from GATE to VIN.
+     - 4 pF from GATE to VIN. At the three corners the rejection does not
+       follow the loop gain: 33.0 dB at ff_hot with Cc of 5 and of 9.8 pF.
      - psrr bench with a current-sink load at every corner.
    * - A dead regulator printed passing figures.
      - medium
@@ -177,8 +179,8 @@ that replaced them and at the test that covers the case today.
    * - The block bench gave 41 to 44 degrees in high gear, against 47 to 62
        degrees in the whole-chip bench.
      - medium
-     - The loop bench now breaks the loop at GATE, where every loop of the
-       regulator passes.
+     - The loop bench builds the loop from the blocks and opens it in the
+       feedback path, with every internal loop closed.
      - Loop bench (row phase_margin).
    * - PSRR at 100 kHz was about 26 dB in low gear.
      - low
@@ -204,7 +206,8 @@ came from block runs of the amplifier and from the whole-chip benches.
        loop stays closed with a gain above one, and the return ratio starts
        at -180 degrees. The margin cannot be read there.
      - high
-     - The loop bench breaks the loop at GATE.
+     - The loop bench opens the loop in the feedback path, reads it from
+       1 mHz and counts the phase of such a ratio from -180 degrees.
      - Loop bench (row phase_margin).
    * - A continuous boost closes a loop from GATE through the sense copy and
        the bias back to GATE.
@@ -224,6 +227,11 @@ came from block runs of the amplifier and from the whole-chip benches.
      - low
      - The ramp bench rises by 0.1 uA a microsecond after a 400 us hold.
      - Row load_ramp.
+   * - The GATE probe opened the Cc loop too, so the regulation loop's 31
+       to 44 degrees at 3 mA went unread.
+     - high
+     - Probe between FB and the amplifier. Cc from 5 to 9.8 pF.
+     - Rows phase_margin and loop_peaking, ``make crossings``.
 
 Review of the first cut
 -----------------------
@@ -311,8 +319,7 @@ covers it now.
    * - 19: The regulator's phase margin had 2 degrees to spare (47.3 at
        ss_cold and 3 mA).
      - medium
-     - The loop is now probed at GATE, where every loop of the regulator
-       passes. The worst margin is 53.9 degrees (ff_hot, no load), 1.1
-       degrees short of the aim.
+     - The loop is probed in the feedback path with every internal loop
+       closed, and Cc is 9.8 pF. The worst margin is 58.1 degrees (ff_hot, 3 mA).
      - phase_margin at four loads and every corner, and the 25-load sweep
        outside CI. The drawn amplifier is pending.

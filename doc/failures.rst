@@ -192,7 +192,7 @@ Loop probe at the pass device's drain cannot read a boosted amplifier
    boost loop (GATE, sense copy, boost diode, tail and sinks, GATE) closed
    around the amplifier's full output resistance, where its gain is well
    above one, and that puts a right-half-plane pole into the ratio. The
-   probe now sits at GATE, between the amplifier and the pass device,
+   probe was moved to GATE, between the amplifier and the pass device,
    where the divider, Cc and boost loops all pass and are all opened. In
    the block bench the stepped design reads the same at both places (74.1
    against 74.2 degrees at tt, no load, 45.7 against 45.8 at ss_cold, 3 mA),
@@ -200,6 +200,47 @@ Loop probe at the pass device's drain cannot read a boosted amplifier
    the band where its comparator nodes had small-signal gain. Schematic,
    loop bench runs c1_loop_ss_cold and c1_loop_ff_hot (drain probe) and
    c2_loop_ss_cold, c2_loop_ff_hot and c2_loop_tt (GATE probe).
+
+GATE probe hid the regulation loop's margin
+   Opened at GATE, the loop bench opened the Cc loop too, and above about
+   0.3 mA it read the Cc loop's crossing through the pass device (22.7 MHz
+   and 67.6 degrees at tt, 3 mA). Opened between FB and the amplifier's FB
+   input with every internal loop closed, the regulation loop read 37.6
+   degrees at tt and 3 mA in the rising polarity and 39.8 in the falling
+   one, and 31.3 at ff, 1.89 V, -20 C (falling), with VOUT/VSET peaking by
+   4.8 dB at tt. The boost raises the amplifier's gm with the load, so the
+   loop crossed at 4.5 to 7 MHz at 3 mA, where the X1 mirror's pole (about
+   14 MHz at tt, with the W 40 L 4 mirror) and the GATE node take its phase.
+   The bench now opens the loop in the feedback path and reads it from
+   1 mHz, because the boost loop's gain exceeds one while the regulation
+   loop is open and the return ratio is then negative at DC. Cc went from
+   5 to 9.8 pF (50 to 70 um a side), and at 3 mA the loop crosses at 1.6 to
+   3.3 MHz with 55.5 to 61.1 degrees over the three corners and the
+   crossings of 1.71 and 1.89 V with -20 and 85 C (55.5 at ff, 1.89 V,
+   -20 C, read with a 10 ns power-up step). PSRR at the three
+   corners did not move (33.03 dB at ff_hot against 33.04), because it rests
+   on the slope DAC and the bias rather than on the loop gain, but at 1.71 V
+   and 85 C it fell from 14.0 and 19.7 to 13.3 and 18.7 dB. The undershoot
+   fell from 53.4 to 33.3 mV at ff_hot and the boost loop gain from 0.134 to
+   0.045. Tried and not taken: the mirror at W 10 L 1 (+12.8 degrees at tt,
+   but it was enlarged for flicker noise), the GATE MIM removed (+5.7 at tt,
+   but it holds the Cc loop's own margin) and Cc at 7.2 pF (45.2 degrees at
+   ff, 1.89 V, -20 C). Schematic with the extracted core, loop bench runs
+   newbench_old_tt2 (before) and cc70/loopnew, short benches cc70/short,
+   crossings cross_loop and cross_more.
+
+Closed-loop peaking from the slope DAC's sink gates (open)
+   In the rising polarity at level 8, FB sits at 0.21 V, about 0.1 V above
+   the DAC sinks' saturation voltage, and their gate-drain capacitance
+   (about 90 fF a unit, 1.35 pF for 15 units) couples FB into the sink
+   gates. Above about 300 kHz the reference no longer holds those gates,
+   the sinks follow FB, and the divider's gain to FB falls by 2.4 dB. VOUT
+   over VSET then rises by 2.8 dB near 1 MHz at ff_hot and 3 mA, where the
+   margin reads 58.1 degrees and FB over VSET, the loop's own closed-loop
+   response, peaks by only 0.4 dB. A 1 nF diagnostic capacitor on the gate
+   line removed the rise, 20 pF of MIM from NG to VSS brought it to 2.4 dB
+   and a Cc of 12.8 pF to 2.5 dB. The row loop_peaking is pending.
+   Schematic, runs cc70/cl_ffhot, diagng/cl_ffhot, cc70ng and cc80.
 
 Continuous boost, third attempt
    The bias is a boost from the sense copy again. Two sense copies draw
@@ -664,6 +705,18 @@ Output-range walk read holds that had not settled
    edges (tools/vspan_codes.py) need 60,000 iterations and read 14.24 to
    14.29 mV at tt. Holds of 4 us in place of 8 left the level-0 and 3 mA
    holds up to 10 mV and 1 mV short, so the holds stay at 8 us.
+
+Benches' power-up lost the core at ff, 1.89 V, -20 C (open)
+   The benches take their operating point from a 150 us power-up transient
+   (ngspice's ``optran``) at a 100 ns step. At ff, 1.89 V, -20 C, low
+   passives, it ended with no core current at every load of the loop bench,
+   and with a 1 us supply ramp in ``optran`` the core stayed dead too. The
+   startup bench starts the core there in 23.6 us from a 1 us ramp, and the
+   same power-up at a 10 ns step leaves it running, at about ten times the
+   CPU. The crossing's loop figures come from that step, and the other
+   benches were not run there. Schematic with the extracted core, runs
+   cross_loop/ff_cold_high, now/loopramp_ffc, now/loopfine_ffc and
+   startup_ffc.
 
 Whole-chip runs slow from their device count
    A clean-clone CI run took 190 CPU-minutes against the 180 that a 2-core

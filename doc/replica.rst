@@ -191,6 +191,13 @@ schematic, in run folders ``trim3/trim_tt``, ``trim3/trim_ss_cold`` and
 ``trim3/trim_ff_hot``. Every read came after the first settle, with drifts of
 0.086 mV at most.
 
+The trim and characterisation benches read the ring at a 50 ps time step,
+and that step is not converged. At tt, 1.30 V and 27 C it reads the ring
+0.7% slow against a 10 ps step, and no other temperature or VOUT was
+compared. Its error changes with temperature and VOUT, so it does not cancel
+in the ratio to the 27 C frequency, and the freq_track figures here and in
+the README read low at ff_hot because of it.
+
 .. list-table:: Trim bench with placed levels
    :header-rows: 1
 
