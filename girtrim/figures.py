@@ -108,20 +108,25 @@ def aux_margins(sweeps, loops):
     return figures
 
 
+def _transfer_gain(freq, output, source, what):
+    """Frequencies and gain magnitude of an AC output over its source, both records checked."""
+    freq = np.asarray(freq, dtype=float)
+    output, source = np.asarray(output, dtype=complex), np.asarray(source, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or freq.shape != output.shape or freq.shape != source.shape:
+        raise MeasurementError(f"{what} records differ in shape")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("frequency must be positive and increase")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(source)) or np.any(source == 0):
+        raise MeasurementError(f"no signal at the {what}'s input")
+    return freq, np.abs(output / source)
+
+
 def corner_frequency(freq, output, source, passband=0.02):
     """-3 dB frequency of a low-pass from the complex output over its source.
 
     The sweep must start in the passband, with a gain within passband of 1.
     """
-    freq = np.asarray(freq, dtype=float)
-    output, source = np.asarray(output, dtype=complex), np.asarray(source, dtype=complex)
-    if freq.ndim != 1 or freq.size < 2 or freq.shape != output.shape or freq.shape != source.shape:
-        raise MeasurementError("filter records differ in shape")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasurementError("frequency must be positive and increase")
-    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(source)) or np.any(source == 0):
-        raise MeasurementError("no signal at the filter's input")
-    gain = np.abs(output / source)
+    freq, gain = _transfer_gain(freq, output, source, "filter")
     if abs(gain[0] - 1) > passband:
         raise MeasurementError(f"gain {gain[0]:.4f} at {freq[0]:g} Hz; the sweep does not start in the passband")
     below = np.nonzero(gain < 1 / np.sqrt(2))[0]
@@ -181,15 +186,7 @@ def largest_gain(gain):
 
 def peaking_db(freq, output, source):
     """Rise of a closed-loop response above its value at the lowest frequency, in dB."""
-    freq = np.asarray(freq, dtype=float)
-    output, source = np.asarray(output, dtype=complex), np.asarray(source, dtype=complex)
-    if freq.ndim != 1 or freq.size < 2 or freq.shape != output.shape or freq.shape != source.shape:
-        raise MeasurementError("closed-loop records differ in shape")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasurementError("frequency must be positive and increase")
-    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(source)) or np.any(source == 0):
-        raise MeasurementError("no signal at the closed loop's input")
-    gain = np.abs(output / source)
+    _, gain = _transfer_gain(freq, output, source, "closed loop")
     if gain[0] == 0:
         raise MeasurementError("no closed-loop gain at the lowest frequency")
     return float(20 * np.log10(gain.max() / gain[0]))
