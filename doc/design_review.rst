@@ -166,7 +166,7 @@ that replaced them and at the test that covers the case today.
        270 mV at tt. The specified 0.5 to 3 mA step gives 40 mV.
      - medium
      - Not fixed. The boost follows the load from about 0.3 mA, and the
-       specified step now undershoots 28.4 mV at ss_cold.
+       specified step now undershoots 23.1 mV at ss_cold.
      - step bench at the specified step; a 0 to 3 mA step bench, pending.
    * - Each gear change kicked VOUT by about 20 mV.
      - medium
@@ -214,7 +214,7 @@ came from block runs of the amplifier and from the whole-chip benches.
      - high
      - Tail and sinks in one ratio, so only mismatch and the drain voltages
        unbalance the output. Threshold of one IBP unit against two copies.
-       The gain reads at most 0.072 at 3 mA.
+       The gain reads at most 0.045 at 3 mA.
      - Row boost_loop_gain at 0, 0.1, 1 and 3 mA with the regulation loop
        closed.
    * - Sinks at 2.7 times the old top gear's current raise the output noise.
@@ -260,7 +260,7 @@ covers it now.
        units over a base of 2 and 1, so tail and sinks keep one ratio at
        every load, and the boost starts near 0.3 mA, above the no-load
        sense current at every corner.
-     - Rows load_ramp (0.16 to 0.25 mV) and boost_loop_gain (at most 0.072),
+     - Rows load_ramp (0.16 to 0.24 mV) and boost_loop_gain (at most 0.045),
        phase_margin at four loads, ``make pm-sweep`` at 25 loads
        (``doc/loop_sweep.rst``), and the output-range rows with mismatch,
        of which vout_high_mismatch and vout_step_mismatch stay pending.
