@@ -70,8 +70,9 @@ power-up leaves the core dead. All three stay open in ``signoff/pending``.
 PSRR at 1.71 V and 85 C
    The psrr row reads 13.3 dB at ff_hot_low and 18.7 dB at ss_hot_low
    against 26 (14.0 and 19.7 dB with 5 pF of Cc), in every one of its four
-   cases, including the falling slope at level 55 where VOUT is only 1.15 V. The top of the band is not the
-   cause, because the low-VOUT case is as poor. At 1.89 V and 85 C (ff_hot)
+   cases, including the falling slope at level 55 where VOUT is only
+   1.15 V. The top of the band is not the cause, because the low-VOUT case
+   is as poor. At 1.89 V and 85 C (ff_hot)
    the same bench reads 33.0 dB, so the loss comes with the low supply when
    hot. A look at the operating point of the falling case at ss, 85 C
    (ngspice on the bench's own deck, level 55, 3 mA) found every device of
