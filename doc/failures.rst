@@ -207,13 +207,16 @@ GATE probe hid the regulation loop's margin
    and 67.6 degrees at tt, 3 mA). Opened between FB and the amplifier's FB
    input with every internal loop closed, the regulation loop read 37.6
    degrees at tt and 3 mA in the rising polarity and 39.8 in the falling
-   one, and 31.3 at ff, 1.89 V, -20 C (falling), with VOUT/VSET peaking by
-   4.8 dB at tt. The boost raises the amplifier's gm with the load, so the
+   one, and about 31 at ff, 1.89 V, -20 C (falling, an experiment deck
+   from a plain operating point, read at the sweep point below the
+   crossing), with VOUT/VSET peaking by 4.8 dB at tt. The boost raises the amplifier's gm with the load, so the
    loop crossed at 4.5 to 7 MHz at 3 mA, where the X1 mirror's pole (about
    14 MHz at tt, with the W 40 L 4 mirror) and the GATE node take its phase.
    The bench now opens the loop in the feedback path and reads it from
    1 mHz, because the boost loop's gain exceeds one while the regulation
-   loop is open and the return ratio is then negative at DC. Cc went from
+   loop is open and the return ratio is then negative at DC. A first run
+   from 10 Hz could not read the sign at tt and 1 mA, where that
+   right-half-plane pole lies near 10 Hz. Cc went from
    5 to 9.8 pF (50 to 70 um a side), and at 3 mA the loop crosses at 1.6 to
    3.3 MHz with 55.5 to 61.1 degrees over the three corners and the
    crossings of 1.71 and 1.89 V with -20 and 85 C (55.5 at ff, 1.89 V,
