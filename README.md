@@ -117,13 +117,21 @@ CI time: `bash .ci/run` on a clean clone of 89b6fc5, with an empty HOME, took
 beside it for its first 4 minutes. The previous clean-clone run, of f00f8a6,
 took 952 s and 111.0 CPU-minutes. Every bench took longer this time, the
 unchanged stability bench by 92%, and one stability run at tt alone took 151 s
-against 129 s a run in the previous CI, which points to the machine's speed
-on the day more than to the change. Of the loop bench's own work, each case
-now adds a closed-loop AC run and starts its two injections at 1 mHz. The
-whole chip has 431 MOS instances (`doc/failures.rst`, under "Whole-chip runs slow from their
-device count"). The ngspice seconds above are each run's own elapsed time with
-eight runs side by side, so they read higher than its CPU. The output-range
-bench, with its ten mismatch samples at tt, is the largest share.
+against 129 s a run in the previous CI, which points to the machine's speed on
+the day more than to the change. Of the loop bench's own work, each case now
+adds a closed-loop AC run and starts its two injections at 1 mHz. The whole
+chip has 431 MOS instances (`doc/failures.rst`, under "Whole-chip runs slow
+from their device count"). The ngspice seconds above are each run's own
+elapsed time with eight runs side by side, so they read higher than its CPU.
+The output-range bench, with its ten mismatch samples at tt, is the largest
+share.
+
+A second clean-clone run, of 0d81e53 with the same benches and a fresh clone's
+`make typical` beside it for its first 9 minutes, took 1595 s and 184.2
+CPU-minutes (10979 s user + 74 s system), over the 180 CPU-minutes that fit a
+2-core machine. That cut is open in `signoff/pending` (ci_cpu). The loop bench
+repeats its 150 us power-up for every operating point and AC run, seven a
+case, which is where a cut would start.
 
 ## Getting started
 
