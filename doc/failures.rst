@@ -721,6 +721,16 @@ Benches' power-up lost the core at ff, 1.89 V, -20 C (open)
    cross_loop/ff_cold_high, now/loopramp_ffc, now/loopfine_ffc and
    startup_ffc.
 
+CI over its CPU budget (open)
+   The clean-clone CI run of 0d81e53 took 184.2 CPU-minutes against the 180
+   that fit a 2-core machine, where the run of 89b6fc5 with the same benches
+   had taken 162.8 the same day. Every bench was slower in both runs than
+   before, so the machine's speed moves the figure by tens of minutes. The
+   loop bench grew by one closed-loop AC run a case, and it repeats its
+   150 us power-up for every operating point and AC run, seven a case.
+   Taking the power-up once a case, with the state checked for every AC
+   run as the stability bench does, is the cut not yet made.
+
 Whole-chip runs slow from their device count
    A clean-clone CI run took 190 CPU-minutes against the 180 that a 2-core
    machine allows, most of it in BSIM4 evaluation. Parallel units were
