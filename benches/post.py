@@ -178,13 +178,26 @@ def vspan(folder, temp_c):
     return figures.vspan(records)
 
 
+def low_end(folder, temp_c):
+    state = values(folder / "state_low.txt")
+    problems = figures.check_regulation(state, temp_c)
+    for problem in problems:
+        print(f"state (low): {problem}", file=sys.stderr)
+    if problems:
+        return None
+    if "vout" not in state:
+        raise MeasurementError("state record lacks vout")
+    return {"vout_v": state["vout"]}
+
+
 HOLD = figures.SPAN_HOLD
 # 16 slope codes in two polarities, each with its settling, band, load and level-0 holds
 HOLDS = 32 * figures.SETTING_HOLDS
 
 
 BENCHES = {"noise": noise, "psrr": psrr, "step": step, "iq": iq, "loop": loop, "loop_sweep": loop_sweep, "ramp": ramp,
-           "stability": stability, "startup": startup, "vspan": vspan, "filter": filter_corner}
+           "stability": stability, "startup": startup, "vspan": vspan, "filter": filter_corner,
+           "low_end": low_end}
 
 
 def main():

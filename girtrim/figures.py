@@ -65,6 +65,22 @@ def check_state(state, temp_c):
     return problems + check_core(state, temp_c)
 
 
+def check_regulation(state, temp_c):
+    """Problems with a regulating state whose VOUT may sit off the design equation.
+
+    With mismatch the lift can move VOUT by more than the state tolerance, so
+    the loop is judged by FB against VSET, scaled to VOUT by the divider's gain.
+    """
+    try:
+        feedback, setpoint = state["fb"], state["vset"]
+    except KeyError as missing:
+        return [f"state record lacks {missing}"]
+    problems = []
+    if not abs(design.GAIN * (feedback - setpoint)) <= VOUT_TOLERANCE:
+        problems.append(f"FB {feedback:.4f} V against VSET {setpoint:.4f} V")
+    return problems + check_core(state, temp_c)
+
+
 def check_core(state, temp_c):
     """Problems with the PTAT core's current and its mirrored copy in VPTAT."""
     try:

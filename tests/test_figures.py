@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from girtrim import design
-from girtrim.figures import (check_filter_running, check_state, core_current_expected, mirrored_core_ratio, psrr_db,
+from girtrim.figures import (check_filter_running, check_regulation, check_state, core_current_expected, mirrored_core_ratio, psrr_db,
                              settle_time, undershoot, vspan)
 from girtrim.measure import MeasurementError
+from girtrim.spice import SpiceError
 
 
 def good_state(temp_c=27.0, level=55, slope=15, negative=1):
@@ -45,6 +46,37 @@ def test_state_catches_each_fault_alone():
     no_copy = good_state()
     del no_copy["vpt"]
     assert check_state(no_copy, 27.0) != []
+
+
+def regulating_state(offset_at_fb=0.0):
+    state = good_state(level=0, slope=15, negative=0)
+    state["vset"] = design.vset(0)
+    state["fb"] = state["vset"] + offset_at_fb
+    # a lift 35 mV high, which the state check proper would refuse
+    state["vout"] += 0.035
+    return state
+
+
+def test_regulation_judges_fb_against_vset_and_not_the_lift():
+    assert check_regulation(regulating_state(), 27.0) == []
+    assert check_state(regulating_state(), 27.0) != []
+    assert check_regulation(regulating_state(0.008), 27.0) == []
+    assert check_regulation(regulating_state(-0.008), 27.0) == []
+    assert len(check_regulation(regulating_state(0.009), 27.0)) == 1
+    assert len(check_regulation(regulating_state(-0.009), 27.0)) == 1
+
+
+def test_regulation_fails_on_a_dead_core_or_a_broken_record():
+    dead = regulating_state()
+    dead["vrp"], dead["vpt"] = 0.0, 0.0
+    assert len(check_regulation(dead, 27.0)) == 2
+    for key in ("fb", "vset", "vpt"):
+        broken = regulating_state()
+        del broken[key]
+        assert check_regulation(broken, 27.0) != []
+    garbled = regulating_state()
+    garbled["fb"] = float("nan")
+    assert check_regulation(garbled, 27.0) != []
 
 
 def test_mirrored_core_ratio():
@@ -207,3 +239,24 @@ def test_filter_running_through_the_walk():
         check_filter_running(time, np.full(time.size, 1.5), 1.8)
     with pytest.raises(MeasurementError):
         check_filter_running(time[:0], dip[:0], 1.8)
+
+
+def write_low_state(folder, state):
+    folder.joinpath("state_low.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in state.items()))
+
+
+def test_low_end_post_reads_vout_and_refuses_a_lost_loop(tmp_path):
+    from test_stability import load_post
+    post = load_post()
+    state = regulating_state()
+    write_low_state(tmp_path, state)
+    assert post.low_end(tmp_path, 27.0) == {"vout_v": pytest.approx(state["vout"], abs=1e-9)}
+    write_low_state(tmp_path, regulating_state(0.02))
+    assert post.low_end(tmp_path, 27.0) is None
+    del state["vout"]
+    write_low_state(tmp_path, state)
+    with pytest.raises(MeasurementError):
+        post.low_end(tmp_path, 27.0)
+    tmp_path.joinpath("state_low.txt").write_text("vout = garbled\n")
+    with pytest.raises(SpiceError):
+        post.low_end(tmp_path, 27.0)
