@@ -8,10 +8,10 @@ ren sup en 10k
 xcore vin 0 en pg pc pg ptat_core
 
 * next stages: one copy of the core current into 1 V, and the gates of the bias copies
-xmp d pg vin vin sky130_fd_pr__pfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmp d pg vin vin sky130_fd_pr__pfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 xmc out pc d vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 vcopy out 0 1.0
-xgp vin pg vin vin sky130_fd_pr__pfet_01v8 w=92 l=5 nf=1 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xgp vin pg vin vin sky130_fd_pr__pfet_01v8 w=92 l=20 nf=1 ad=26.68 as=26.68 pd=184.58 ps=184.58
 xgc vin pc vin vin sky130_fd_pr__pfet_01v8 w=45 l=2 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * R_P built alike and measured in the same run at about its own drop

@@ -323,3 +323,8 @@ covers it now.
        closed, and Cc is 9.8 pF. The worst margin is 58.1 degrees (ff_hot, 3 mA).
      - phase_margin at four loads and every corner, and the 25-load sweep
        outside CI. The drawn amplifier is pending.
+   * - 20: The ten fixed samples hid the low end's mismatch at slope 15
+       rising, where one sample in six reads above 1.22 V.
+     - low
+     - Core mirror and its copies at W 80 L 10, amplifier load at W 40 L 10.
+     - vout_low_spread, 30 samples.

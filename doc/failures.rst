@@ -109,6 +109,43 @@ Slow Newton on the core (open)
    is the main cause, and it stays because it keeps the amplifier's offset
    small.
 
+Low end with mismatch above 1.22 V
+   At level 0 and slope 15 rising the lift is 675 mV and the low end has
+   about 30 mV of room, so a PTAT error of 4.4% reaches 1.22 V. One
+   sample in six drawn outside CI read 1.2217 V, while the ten fixed
+   samples of the output-range run stayed under 1.22 V (1.2177 V at worst
+   in CI). The low_end bench now holds the mean plus three sigma of 30
+   samples, and read 1.2287 V (sigma 12.8 mV) on the core as first drawn. Splitting 40 samples of the
+   same point by stage gave 9.2 mV from the core's drop on R_P (mostly the
+   forcing amplifier's W 20 L 5 load mirror, then its lvt pair and the
+   mirror), 5.5 mV from the copy into VPTAT (the W 40 L 5 copy against
+   MP2), 4.6 mV from the converter and DAC and 4.9 mV from the error
+   amplifier's offset (run folder vlow/tr40). Three attempts were not
+   taken, each on the schematic with a DC point per sample:
+
+   * Every device on PG at four times the area (W 80 L 10 for a unit), the
+     load mirror at W 40 L 10 and the lvt pair at W 100 gave 7.7 mV and
+     1.2142 V, but the start-up bench read 57.9 us at ss_cold against 50,
+     because the mirror gates add about three times the PG capacitance
+     (vlow/e5).
+   * Only MP1, MP2 and the VPTAT copy at W 80 L 10, with the bias copies
+     left at L 5, gave 1.2148 V, but the copies then ran high: iq rose to
+     118.2 uA and the core loop's margin fell to 44.9 degrees at ff_hot
+     (vlow/e6).
+   * The same areas at a quarter of the W/L (unit W 20 L 10), for less
+     gm/I, gave 1.2162 V, but during the 1 ms VIN ramp at ss_cold the core
+     overshot to 1.8 times its current near the top of the ramp and its
+     settling could not be read (vlow/e7b).
+
+   The design takes the first attempt with one of the two 5 pF PG
+   capacitors removed (47.5 us and 53.2 degrees on the schematic, vlow/e8;
+   with none, 44.8 degrees) and the lvt pair kept at W 50, since 50 um
+   fingers break LU.2 in the drawn pair. With the drawn core, signoff sim
+   reads vout_low_spread at 1.2154 V (sigma 9.0 mV), the start-up at
+   48.0 us at ss_cold (41.5 us before), the core loop's margin at 65.3
+   degrees, iq unchanged at 112.8 uA, and PSRR at the crossings of 1.71 V
+   and 85 C at 13.2 and 18.8 dB (13.3 and 18.7 before).
+
 Error amplifier and pass device
 -------------------------------
 

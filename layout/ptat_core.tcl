@@ -532,31 +532,22 @@ w m1 VIN [expr {$xw + 0.04}] [expr {$ybot + 0.3}] [expr {$xw + 0.37}] [expr {$lo
 via 1 VIN [expr {$xw + 0.205}] $low(VIN)
 set lower_right [expr {$xe + $band}]
 
-# Compensation capacitors, PG to VIN, under the core nfets and injectors.
-# We reach each bottom plate (PG) only through the fourth-metal strip on its
-# right side and join the strips under the caps, since third metal joined to the
-# plate breaks capm.11. The top plates (VIN) are joined over the caps.
+# Compensation capacitor, PG to VIN, under the core nfets and injectors.
+# We reach the bottom plate (PG) only through a fourth-metal strip on its
+# right side, since third metal joined to the plate breaks capm.11.
 set yc [expr {min($ybot, $ysmall) - 2.0}]
 hang xcc0 sky130_fd_pr__cap_mim_m3_1 $xg $yc w 50 l 50 wmax 50 lmax 50
-hang xcc1 sky130_fd_pr__cap_mim_m3_1 [expr {[right xcc0] + 2.0}] $yc w 50 l 50 wmax 50 lmax 50
 lassign $dev(xcc0,box) a b c d
-lassign $dev(xcc1,box) p q s t
 set xm0 [expr {($a + $c) / 2.0}]
-set xm1 [expr {($p + $s) / 2.0}]
 set xs0 [expr {$c - 0.33}]
-set xs1 [expr {$s - 0.33}]
 w m4 VIN [expr {$xm0 - 3.0}] [expr {$d - 3.0}] [expr {$xm0 + 3.0}] [expr {$d + 2.0}]
-w m4 VIN [expr {$xm0 - 3.0}] [expr {$d + 1.0}] [expr {$xm1 + 3.0}] [expr {$d + 2.0}]
-w m4 VIN [expr {$xm1 - 3.0}] [expr {$d - 3.0}] [expr {$xm1 + 3.0}] [expr {$d + 2.0}]
 w m4 VIN [expr {$xm0 - 0.3}] $d [expr {$xm0 + 0.3}] $low(VIN)
 via 3 VIN $xm0 $low(VIN)
 via 2 VIN $xm0 $low(VIN)
-w m4 PG [expr {$xs0 - 0.3}] [expr {$b - 2.0}] [expr {$xs0 + 0.3}] [expr {$b + 1.0}]
-w m4 PG [expr {$xs0 - 0.3}] [expr {$b - 2.0}] [expr {$xs1 + 0.3}] [expr {$b - 1.0}]
-w m4 PG [expr {$xs1 - 0.3}] [expr {$b - 2.0}] [expr {$xs1 + 0.3}] $low(PG)
-via 3 PG $xs1 $low(PG)
-via 2 PG $xs1 $low(PG)
-set lower_right [expr {max($lower_right, $s)}]
+w m4 PG [expr {$xs0 - 0.3}] [expr {$b + 1.0}] [expr {$xs0 + 0.3}] $low(PG)
+via 3 PG $xs0 $low(PG)
+via 2 PG $xs0 $low(PG)
+set lower_right [expr {max($lower_right, $c)}]
 
 # VSS rail under the lower half, and up the left edge to its track
 set rail [expr {$lowest - 1.5}]
@@ -574,8 +565,8 @@ set xu $x
 set x [expr {$x + $inset}]
 
 # PG row: MP1 and MP2 as AABBBBAA between two dummies on VIN, then MSC and MPN
-place xpg $pfet $x $yp w 10 l 5 nf 10 guard 0 topc 1 botc 0
-mos xpg 10
+place xpg $pfet $x $yp w 20 l 10 nf 10 guard 0 topc 1 botc 0
+mos xpg 20
 foreach k {0 1 3 5 7 9 10} { drop VIN [stripe xpg $k] }
 foreach k {2 8} { drop DA [stripe xpg $k] }
 foreach k {4 6} { drop DB [stripe xpg $k] }
@@ -590,12 +581,12 @@ set x [expr {[right xpg] + 1.0}]
 set ytopu [top xpg]
 
 set upper_devices {
-    xmsc 10 5 2 {RUN VIN RUN} PG 1.0
-    xmpn 10 5 1 {NB VIN} PG 1.0
+    xmsc 20 10 2 {RUN VIN RUN} PG 1.0
+    xmpn 20 10 1 {NB VIN} PG 1.0
     xmc1a 5 2 2 {A DA A} PC 0.4
     xmc2 5 2 4 {B DB B DB B} PC 0.4
     xmc1b 5 2 2 {A DA A} PC 1.0
-    xml 10 5 4 {PD VIN AMP_OUT VIN PD} PD 1.0
+    xml 20 10 4 {PD VIN AMP_OUT VIN PD} PD 1.0
     xmpb 0.42 4 1 {PCM VIN} PC 1.0
     xmpy 5 2 1 {PC PCM} PC 1.0
     xmrp 0.42 0.5 1 {RUNB VIN} RUN 1.0

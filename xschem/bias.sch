@@ -14,7 +14,7 @@ C {devices/iopin.sym} -200 -390 0 0 {name=l6 lab=IBN_AMP}
 C {devices/iopin.sym} -200 -360 0 0 {name=l7 lab=IB_V2I}
 C {devices/iopin.sym} -200 -330 0 0 {name=l8 lab=IB_V2IF}
 T {sources} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA W=40 L=5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA W=80 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l9 lab=DA}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l10 lab=PG}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l11 lab=VIN}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 -120 0 0 {name=l13 lab=IBN_AMP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l14 lab=PC}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l15 lab=DA}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l16 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -300 0 0 {name=MPV[1:0] W=20 L=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -300 0 0 {name=MPV[1:0] W=40 L=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -270 0 0 {name=l17 lab=DV[1:0]}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l18 lab=PG}
 C {devices/lab_pin.sym} 270 -330 0 0 {name=l19 lab=VIN}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 230 -150 0 0 {name=l22 lab=PC}
 C {devices/lab_pin.sym} 270 -180 0 0 {name=l23 lab=DV[1:0]}
 C {devices/lab_pin.sym} 270 -150 0 0 {name=l24 lab=VIN}
 T {sink} 600 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPN W=10 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPN W=20 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l25 lab=DN}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l26 lab=PG}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l27 lab=VIN}

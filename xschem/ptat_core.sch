@@ -13,13 +13,13 @@ C {devices/iopin.sym} -200 -420 0 0 {name=l5 lab=PC}
 C {devices/iopin.sym} -200 -390 0 0 {name=l125 lab=AMP_OUT}
 T {AMP_OUT joins PG in the level above, where the stability bench breaks the loop} -180 -380 0 0 0.15 0.15 {}
 T {core mirror} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=40 L=5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=80 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l6 lab=DA}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l7 lab=PG}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l8 lab=VIN}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l9 lab=VIN}
-T {unit, 4 fingers, long L} 40 -264 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -300 0 0 {name=MP2 W=40 L=5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {unit, 800 um2 for the copies' matching} 40 -264 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -300 0 0 {name=MP2 W=80 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -270 0 0 {name=l10 lab=DB}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l11 lab=PG}
 C {devices/lab_pin.sym} 270 -330 0 0 {name=l12 lab=VIN}
@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} 230 300 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 270 330 0 0 {name=l30 lab=VSS}
 T {8 units around Q1} 290 336 0 0 0.2 0.2 {}
 T {emitter amplifier, load at the mirror's current density} 700 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=ML1 W=20 L=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=ML1 W=40 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l31 lab=PD}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l32 lab=PD}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l33 lab=VIN}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l34 lab=VIN}
 T {half unit} 740 -264 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=ML2 W=20 L=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=ML2 W=40 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -270 0 0 {name=l35 lab=AMP_OUT}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l36 lab=PD}
 C {devices/lab_pin.sym} 970 -330 0 0 {name=l37 lab=VIN}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 845 130 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 845 100 0 0 {name=l50 lab=VSS}
 T {tail, 4x NB} 865 136 0 0 0.2 0.2 {}
 T {tail and cascode bias, quarter current} 1300 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPN W=10 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPN W=20 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l51 lab=NB}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l52 lab=PG}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l53 lab=VIN}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1530 0 0 0 {name=l68 lab=NB}
 C {devices/lab_pin.sym} 1570 30 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1570 0 0 0 {name=l70 lab=VSS}
 T {start-up, latched off once the core carries current} 1900 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MSC W=20 L=5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MSC W=40 L=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -270 0 0 {name=l71 lab=RUN}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l72 lab=PG}
 C {devices/lab_pin.sym} 1920 -330 0 0 {name=l73 lab=VIN}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 3120 -270 0 0 {name=l117 lab=PC}
 C {devices/lab_pin.sym} 3080 -300 0 0 {name=l118 lab=EN}
 C {devices/lab_pin.sym} 3120 -330 0 0 {name=l119 lab=VIN}
 C {devices/lab_pin.sym} 3120 -300 0 0 {name=l120 lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2850 -30 0 0 {name=l121 lab=VIN}
 C {devices/lab_pin.sym} 2850 30 0 0 {name=l122 lab=PG}
-T {10 pF, phase margin with few consumers on PG} 2880 36 0 0 0.2 0.2 {}
+T {5 pF, with the mirror gates for phase margin} 2880 36 0 0 0.2 0.2 {}

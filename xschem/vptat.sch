@@ -10,7 +10,7 @@ C {devices/iopin.sym} -200 -510 0 0 {name=l2 lab=VSS}
 C {devices/iopin.sym} -200 -480 0 0 {name=l3 lab=PG}
 C {devices/iopin.sym} -200 -450 0 0 {name=l4 lab=PC}
 C {devices/iopin.sym} -200 -420 0 0 {name=l5 lab=VPTAT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP W=40 L=5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP W=80 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l6 lab=D}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l7 lab=PG}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l8 lab=VIN}
