@@ -67,6 +67,11 @@ PSRR and 49.1 mV of undershoot at ss_hot_low.
 Two rows are missed at two crossings each, and at ff_cold_high the benches'
 power-up leaves the core dead. All three stay open in ``signoff/pending``.
 
+After the core's mirror grew to W 80 L 10 (ec9314f), ``signoff sim`` of the
+psrr bench read 13.2 dB at ff_hot_low and 18.8 dB at ss_hot_low, and the
+trim bench read freq_track 2.566% at ff_hot_low. The other benches and
+crossings were not run again on that core.
+
 PSRR at 1.71 V and 85 C
    The psrr row reads 13.3 dB at ff_hot_low and 18.7 dB at ss_hot_low
    against 26 (14.0 and 19.7 dB with 5 pF of Cc), in every one of its four

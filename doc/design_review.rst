@@ -262,8 +262,7 @@ covers it now.
        sense current at every corner.
      - Rows load_ramp (0.16 to 0.24 mV) and boost_loop_gain (at most 0.045),
        phase_margin at four loads, ``make pm-sweep`` at 25 loads
-       (``doc/loop_sweep.rst``), and the output-range rows with mismatch,
-       of which vout_high_mismatch and vout_step_mismatch stay pending.
+       (``doc/loop_sweep.rst``), and the output-range rows with mismatch.
    * - 12: A fixed bias cannot hold the no-load phase margin within the
        quiescent budget.
      - medium

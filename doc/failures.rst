@@ -144,7 +144,10 @@ Low end with mismatch above 1.22 V
    reads vout_low_spread at 1.2154 V (sigma 9.0 mV), the start-up at
    48.0 us at ss_cold (41.5 us before), the core loop's margin at 65.3
    degrees, iq unchanged at 112.8 uA, and PSRR at the crossings of 1.71 V
-   and 85 C at 13.2 and 18.8 dB (13.3 and 18.7 before).
+   and 85 C at 13.2 and 18.8 dB (13.3 and 18.7 before). The clean-clone
+   CI run of ec9314f reads the same 1.2154 V, and the output-range rows
+   with mismatch for the high end and the step, pending until then, are
+   met there (1.3923 V and 14.754 mV).
 
 Error amplifier and pass device
 -------------------------------
@@ -370,7 +373,7 @@ Offset of the low gear
    most. Schematic, block bench with the kit's mismatch switch, seeds 1 to
    20.
 
-Output range with mismatch after the continuous bias (open)
+Output range with mismatch after the continuous bias
    With the continuous bias every one of the 10 mismatch samples at tt
    passes its state check (4 stopped there with the gears). The offset of
    amplifier, ladder and divider at slope 0 and no load reads 8.3 mV rms
@@ -382,6 +385,10 @@ Output range with mismatch after the continuous bias (open)
    vout_high_mismatch has no figure there. Sample 10 steps by 17.04 mV from
    level 0 to 1 at rising slope 15, against 14.5 to 14.7 mV in the others,
    and its cause was not found. Schematic, vspan run c6_vspan_mm.
+   Since the core's mirror grew to W 80 L 10 (under "Low end with mismatch
+   above 1.22 V"), the clean-clone CI run of ec9314f reads
+   vout_high_mismatch at 1.3923 V and vout_step_mismatch at 14.754 mV, both
+   met.
 
 Load mirror cascode in triode at full boost
    With the lvt load mirror, the pfet cascode over it left saturation at
@@ -766,7 +773,8 @@ CI over its CPU budget (open)
    loop bench grew by one closed-loop AC run a case, and it repeats its
    150 us power-up for every operating point and AC run, seven a case.
    Taking the power-up once a case, with the state checked for every AC
-   run as the stability bench does, is the cut not yet made.
+   run as the stability bench does, is the cut not yet made. The run of
+   ec9314f, with the 30 samples of the new low_end bench, took 166.6.
 
 Whole-chip runs slow from their device count
    A clean-clone CI run took 190 CPU-minutes against the 180 that a 2-core
