@@ -113,22 +113,25 @@ ngspice time by bench from `bash .ci/run on a clean clone of ec9314f, 2026-12-24
 
 CI time: `bash .ci/run` on a clean clone of ec9314f, with an empty HOME, took
 1392 s (23.2 min) of wall time on this 8-core machine and 9919 s of user and
-78 s of system CPU (166.6 CPU-minutes), within the aim of 30 minutes and the
-180 CPU-minutes that fit a 2-core machine. A fresh clone's `make typical` ran
+78 s of system CPU (166.6 CPU-minutes). A fresh clone's `make typical` ran
 beside it for its first 9 minutes, and a trim run at one crossing for its
 first 5. That run failed only because two pending rows had become met, and
-the tables above come from it. The low_end bench, new in it, ran 30
-ngspice runs of 543 s in all. Two earlier runs with the same other benches took 162.8 (89b6fc5)
-and 184.2 (0d81e53) CPU-minutes, and every bench took longer in the second,
-which points to the machine's speed on the day more than to the change. The
-budget therefore has no margin, which stays open in `signoff/pending`
-(ci_cpu). The loop bench repeats its 150 us power-up for every operating
-point and AC run, seven a case, which is where a cut would start. The whole
-chip has 431 MOS instances (`doc/failures.rst`, under "Whole-chip runs slow
-from their device count"). The ngspice seconds above are each run's own
-elapsed time with eight runs side by side, so they read higher than its CPU.
-The output-range bench, with its ten mismatch samples at tt, is the largest
-share.
+the tables above come from it. The next clean-clone run, of 8b03967 (those
+rows out of `signoff/pending`, the circuit unchanged), ended SIGNOFF OPEN
+with exit 0 and gave the same figure in every row, in 1512 s of wall time
+and 10809 s of user and 76 s of system CPU (181.4 CPU-minutes), with a fresh
+clone's `make typical` beside it for 9 minutes. That is over the 180
+CPU-minutes that fit a 2-core machine. The low_end bench, new in these two
+runs, ran 30 ngspice runs of 543 s in all. Two earlier runs without it took
+162.8 (89b6fc5) and 184.2 (0d81e53) CPU-minutes, and every bench took longer
+in the second, so the machine's speed on the day moves the figure by tens of
+minutes. The budget is open in `signoff/pending` (ci_cpu). The loop bench
+repeats its 150 us power-up for every operating point and AC run, seven a
+case, which is where a cut would start. The whole chip has 431 MOS instances
+(`doc/failures.rst`, under "Whole-chip runs slow from their device count").
+The ngspice seconds above are each run's own elapsed time with eight runs
+side by side, so they read higher than its CPU. The output-range bench, with
+its ten mismatch samples at tt, is the largest share.
 
 ## Getting started
 
