@@ -118,6 +118,6 @@ Core dead after the benches' power-up at ss_hot_low (closed)
    figures. With the present netlists all three give figures there, with
    the core running in every case. With the selector's pfets removed and
    the parallel units merged, but still the core's schematic, the three
-   benches already gave figures there (run folders lead/xloop_shl,
-   lead/xpsrr_shl and lead/xstep_shl). Which of the two changes removed the
+   benches already gave figures there (run folders xloop_shl,
+   xpsrr_shl and xstep_shl). Which of the two changes removed the
    fault was not isolated, so these crossings stay in ``make crossings``.

@@ -791,8 +791,8 @@ Whole-chip runs slow from their device count
    for 60,900 with the selector change alone, with the same figures (VOUT
    low 1.1871 V, high 1.4086 V, steps 14.25 to 14.28 mV). The start-up
    bench at ss_cold read the same 37.5 us in 53 s. Schematic, vspan,
-   startup, stability and iq benches, run folders lead/vspan_tap,
-   lead/vspan_merge and lead/startup_merge.
+   startup, stability and iq benches, run folders vspan_tap,
+   vspan_merge and startup_merge.
 
 Chip targets without the drawn core
    Once the whole-chip configuration simulated the extracted core, every
