@@ -115,8 +115,8 @@ Low end with mismatch above 1.22 V
    sample in six drawn outside CI read 1.2217 V, while the ten fixed
    samples of the output-range run stayed under 1.22 V (1.2177 V at worst
    in CI). The low_end bench now holds the mean plus three sigma of 30
-   samples, and read 1.2287 V (sigma 12.8 mV) on the core as first drawn. Splitting 40 samples of the
-   same point by stage gave 9.2 mV from the core's drop on R_P (mostly the
+   samples, and read 1.2287 V (sigma 12.8 mV) on the core as first drawn.
+   Splitting 40 samples of the same point by stage gave 9.2 mV from the core's drop on R_P (mostly the
    forcing amplifier's W 20 L 5 load mirror, then its lvt pair and the
    mirror), 5.5 mV from the copy into VPTAT (the W 40 L 5 copy against
    MP2), 4.6 mV from the converter and DAC and 4.9 mV from the error
@@ -126,8 +126,7 @@ Low end with mismatch above 1.22 V
    * Every device on PG at four times the area (W 80 L 10 for a unit), the
      load mirror at W 40 L 10 and the lvt pair at W 100 gave 7.7 mV and
      1.2142 V, but the start-up bench read 57.9 us at ss_cold against 50,
-     because the mirror gates add about three times the PG capacitance
-     (vlow/e5).
+     with the larger mirror gates on PG (vlow/e5).
    * Only MP1, MP2 and the VPTAT copy at W 80 L 10, with the bias copies
      left at L 5, gave 1.2148 V, but the copies then ran high: iq rose to
      118.2 uA and the core loop's margin fell to 44.9 degrees at ff_hot
@@ -137,10 +136,15 @@ Low end with mismatch above 1.22 V
      overshot to 1.8 times its current near the top of the ramp and its
      settling could not be read (vlow/e7b).
 
-   The design takes the first attempt with one of the two 5 pF PG
-   capacitors removed (47.5 us and 53.2 degrees on the schematic, vlow/e8;
-   with none, 44.8 degrees) and the lvt pair kept at W 50, since 50 um
-   fingers break LU.2 in the drawn pair. With the drawn core, signoff sim
+   Before these, the load mirror alone at W 20 L 20 moved the drop on R_P
+   by 1.35% (its current density no longer matched the mirror's) and let a
+   DC point land on a state with the mirror fully on (vlow/e1), so the load
+   keeps the mirror's W/L. The design takes the first attempt with one of
+   the two 5 pF PG capacitors removed (47.5 us and 53.2 degrees on the
+   schematic, vlow/e8; with none, 44.8 degrees) and the lvt pair kept at
+   W 50. With the pair at W 100 in that variant, the noise and psrr benches'
+   power-up left the core dead at tt, and in the drawn pair 50 um fingers
+   break LU.2. With the drawn core, signoff sim
    reads vout_low_spread at 1.2154 V (sigma 9.0 mV), the start-up at
    48.0 us at ss_cold (41.5 us before), the core loop's margin at 65.3
    degrees, iq unchanged at 112.8 uA, and PSRR at the crossings of 1.71 V

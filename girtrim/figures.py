@@ -69,15 +69,19 @@ def check_regulation(state, temp_c):
     """Problems with a regulating state whose VOUT may sit off the design equation.
 
     With mismatch the lift can move VOUT by more than the state tolerance, so
-    the loop is judged by FB against VSET, scaled to VOUT by the divider's gain.
+    the loop is judged by FB against VSET, scaled to VOUT by the divider's gain,
+    and the level code by VSET against its tap, within half a level step.
     """
     try:
-        feedback, setpoint = state["fb"], state["vset"]
+        feedback, setpoint, level = state["fb"], state["vset"], int(state["lev"])
     except KeyError as missing:
         return [f"state record lacks {missing}"]
     problems = []
     if not abs(design.GAIN * (feedback - setpoint)) <= VOUT_TOLERANCE:
         problems.append(f"FB {feedback:.4f} V against VSET {setpoint:.4f} V")
+    tap = design.vset(level)
+    if not abs(setpoint - tap) <= 0.5 * (design.vset(1) - design.vset(0)):
+        problems.append(f"VSET {setpoint:.4f} V, level {level} tap {tap:.4f} V")
     return problems + check_core(state, temp_c)
 
 

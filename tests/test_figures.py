@@ -79,6 +79,22 @@ def test_regulation_fails_on_a_dead_core_or_a_broken_record():
     assert check_regulation(garbled, 27.0) != []
 
 
+def test_regulation_catches_the_wrong_level_code():
+    step = design.vset(1) - design.vset(0)
+    for shift in (step, -step):
+        wrong = regulating_state()
+        wrong["vset"] += shift
+        wrong["fb"] += shift
+        assert len(check_regulation(wrong, 27.0)) == 1
+    near = regulating_state()
+    near["vset"] += 0.4 * step
+    near["fb"] += 0.4 * step
+    assert check_regulation(near, 27.0) == []
+    unread = regulating_state()
+    del unread["lev"]
+    assert check_regulation(unread, 27.0) != []
+
+
 def test_mirrored_core_ratio():
     assert mirrored_core_ratio(good_state(), 27.0) == pytest.approx(1.0, rel=1e-9)
     half = good_state()
