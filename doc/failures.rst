@@ -778,8 +778,8 @@ CI over its CPU budget (open)
    150 us power-up for every operating point and AC run, seven a case.
    Taking the power-up once a case, with the state checked for every AC
    run as the stability bench does, is the cut not yet made. The runs of
-   ec9314f, 8b03967 and ab92439, with the 30 samples of the new low_end
-   bench, took 166.6, 181.4 and 187.4 on the same circuit.
+   ec9314f, 8b03967, ab92439 and fc6b337, with the 30 samples of the new
+   low_end bench, took 166.6, 181.4, 187.4 and 209.1 on the same circuit.
 
 Whole-chip runs slow from their device count
    A clean-clone CI run took 190 CPU-minutes against the 180 that a 2-core

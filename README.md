@@ -122,8 +122,9 @@ with exit 0 and gave the same figure in every row, in 1512 s of wall time
 and 10809 s of user and 76 s of system CPU (181.4 CPU-minutes), with a fresh
 clone's `make typical` beside it for 9 minutes. A run of ab92439, which
 changed only documents, alone on the machine, gave the same figures in
-1504 s and 187.4 CPU-minutes (11164 s user + 78 s system). Both are over
-the 180 CPU-minutes that fit a 2-core machine. The low_end bench, new in
+1504 s and 187.4 CPU-minutes (11164 s user + 78 s system), and one of
+fc6b337, with `make typical` beside it, took 1748 s and 209.1 CPU-minutes.
+All three are over the 180 CPU-minutes that fit a 2-core machine. The low_end bench, new in
 these runs, took 30 ngspice runs of 543 s in all in the run of ec9314f. Two earlier runs without it took
 162.8 (89b6fc5) and 184.2 (0d81e53) CPU-minutes, and every bench took longer
 in the second, so the machine's speed on the day moves the figure by tens of
